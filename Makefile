@@ -1,0 +1,37 @@
+PYTHON := python3
+TABLES_BUILD := build/tables
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: check test signoff benches tables clean-tables
+
+# Tests, then the sign-off of every configuration
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Each run must end in SIGNOFF PASS or SIGNOFF OPEN; anything else stops make
+signoff: benches
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+# Decks that a script writes
+benches: benches/cdac.sp
+
+benches/cdac.sp: benches/make_cdac.py
+	$(PYTHON) benches/make_cdac.py
+
+# Sizing tables and their plots from the kit models
+tables:
+	@start=$$(date +%s); \
+	$(PYTHON) tables/sweep_mos.py --build $(TABLES_BUILD) && \
+	$(PYTHON) tables/sweep_logic.py --build $(TABLES_BUILD) && \
+	$(PYTHON) tables/plot_tables.py; \
+	status=$$?; \
+	echo "make tables: $$(( $$(date +%s) - start )) s"; \
+	exit $$status
+
+clean-tables:
+	rm -rf $(TABLES_BUILD)

@@ -1,0 +1,22 @@
+Sarp power: supply power with a full-scale sine near Nyquist
+* averaged over ten whole clock periods after two warm-up periods
+
+.param vcm={vdd/2}
+vdd vdd 0 {vdd}
+vaux vaux 0 {vdd}
+vclk sclk 0 pulse(0 {vdd} 5n 50p 50p 9.95n 20n)
+vinp sp 0 sin({vcm} 0.5 24.609375meg)
+vinn sn 0 sin({vcm} -0.5 24.609375meg)
+
+vdacp dacp 0 0
+vdacn dacn 0 0
+.include benches/fixture.spice
+
+.options method=gear reltol=1e-4 rshunt=1e12 klu
+.control
+set num_threads=1
+save i(vdd)
+tran 20p 246n
+write power.raw
+.endc
+.end

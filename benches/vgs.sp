@@ -1,0 +1,23 @@
+Sarp VGS: main-switch VGS at the end of track over the input range
+* inp ramps from 0 to VDD over 64 periods and inn from VDD to 0 half a period
+* later, so that the two sides together take a sample every VDD/128
+
+.param ramp=1280n
+vdd vdd 0 {vdd}
+vaux vaux 0 {vdd}
+vclk sclk 0 pulse(0 {vdd} 5n 50p 50p 9.95n 20n)
+vinp sp 0 pwl(0 0 15n 0 {15n+ramp} {vdd})
+vinn sn 0 pwl(0 {vdd} 25n {vdd} {25n+ramp} 0)
+
+vdacp dacp 0 0
+vdacn dacn 0 0
+.include benches/fixture.spice
+
+.options method=gear reltol=1e-4 rshunt=1e12 klu
+.control
+set num_threads=1
+save v(inp) v(inn) v(botp) v(botn) v(xdut.xbsp.gate) v(xdut.xbsn.gate) v(xdut.smp)
+tran 20p 1322n
+write vgs.raw
+.endc
+.end

@@ -1,0 +1,324 @@
+Sarp design note
+================
+
+Sarp samples the differential input onto the bottom plates of two 1 pF
+cap_cmim arrays through a precharged bootstrapped NMOS switch per side, while
+PMOS switches hold the top plates at VDD. The top plates open first, at the
+falling edge of ``smp``, so the held charge is fixed at an instant that does
+not depend on the input. The bootstrapped switches open afterwards and their
+charge lands on the bottom plates, which the CDAC drives in hold. This note
+explains how the switch of the precharged bootstrapped-switch paper (Sections 2
+and 3) was carried over to IHP SG13G2, and why the netlists look the way they
+do. Figures named here come from the schematic unless a run says otherwise.
+
+The bootstrapped switch
+-----------------------
+
+``sarp_bootstrap`` works in three phases, as in Section 3 of the paper.
+
+In **precharge** (``pre`` high) the main gate is pulled to VDD through the
+series pair ``xpre`` and ``xprot``. CB holds VDD from the last hold, the lift
+node is held at VDD so that ``xlift`` isolates CB's top from the gate, and the
+guard node is held at VSS, which turns ``xprot`` on and keeps the NMOS halves of
+the input transmission gates off.
+
+In **track** (``trk`` high) the input reaches CB's bottom through the input
+transmission gate (``xtgbn``, ``xtgbp``), and CB lifts the gate to VDD+Vin
+through ``xlift``. The guard node follows the gate through ``xguard``, so the
+precharge device ``xprot`` and the recharge device ``xrech`` both sit at zero
+VGS and nothing conducts backwards near Vin = VDD. The NMOS halves are driven
+from the guard node, so their VGS is VDD at every input and there is no dead
+band near mid-rail. The small gate ``xtgln``/``xtglp`` ties the lift node to
+CB's bottom, which gives ``xlift`` and ``xguard`` a VGS of -VDD.
+
+In **hold** CB's bottom is pulled to VSS by ``xcbd``. The gate, the guard and
+CB's top ride down with it through ``xlift`` and ``xguard``, and only when CB's
+bottom is below about 0.35 V does the release gate (``rel``) pull the gate and
+the guard to VSS through thick-oxide protection devices. ``xrech`` then
+recharges CB to VDD. This ordering is what keeps every thin-oxide device of the
+lift path within VDD+0.1 V. An earlier version pulled CB's bottom down at once
+and put 1.65 V on the input gate (``doc/notes``).
+
+.. list-table:: Devices of sarp_bootstrap
+   :header-rows: 1
+
+   * - Device
+     - Paper
+     - Type
+     - W/L (um)
+     - Job
+   * - xmain
+     - M1
+     - lv NMOS
+     - 24/0.13
+     - main switch
+   * - xcb0 to xcb9
+     - CB
+     - cap_cmim
+     - 10 x 6.4 x 6.4
+     - bootstrap capacitor, 625 fF
+   * - xpre, xprot
+     - M8, M7
+     - hv PMOS
+     - 8/0.4 each
+     - precharge pair
+   * - xlift
+     - M2
+     - lv PMOS
+     - 4/0.13
+     - lifts the gate from CB's top
+   * - xguard
+     - M3
+     - lv PMOS
+     - 2/0.13
+     - ties the guard node to the gate in track
+   * - xrech
+     - M5
+     - lv PMOS
+     - 4/0.13
+     - recharges CB's top, gate on the main gate
+   * - xtgbn, xtgbp
+     - TG1
+     - lv
+     - 0.5/0.8
+     - input to CB's bottom
+   * - xtgln, xtglp
+     - TG2
+     - lv
+     - 0.5/0.13
+     - CB's bottom to the lift node
+   * - xgdhv, xgdlv
+     - M11, M12
+     - hv, lv NMOS
+     - 8/0.45, 4/0.13
+     - protected gate pull-down
+   * - xgrhv, xgrp, xgrh
+     - M9, M10
+     - hv, lv NMOS
+     - 1/0.45, 0.5/0.13
+     - protected guard pull-down
+   * - xgpre
+     - none
+     - hv NMOS
+     - 0.5/0.45
+     - starts the guard at VDD-VT with trk
+   * - xcbd
+     - M4
+     - lv NMOS
+     - 1/0.13
+     - pulls CB's bottom down from the end of track
+   * - xliftp, xlifth
+     - none
+     - lv PMOS
+     - 0.5, 1/0.13
+     - hold the lift node at VDD in precharge and hold
+
+Thresholds and sizing against the paper
+---------------------------------------
+
+The paper's 65 nm process has a threshold of about 0.4 V at 1.2 V (its Section 2
+puts the limit of the older scheme at VDD+Vth = 1.6 V). The kit's thin-oxide
+devices are similar at typical but spread much more, and their threshold depends
+strongly on L. The numbers below come from ``make tables`` (``tables/vth_vs_l.csv``,
+constant current at 100 nA W/L and 40 nA W/L, |VDS| = 50 mV).
+
+.. list-table:: Thresholds (V), VSB = 0
+   :header-rows: 1
+
+   * - Device
+     - L (um)
+     - typical
+     - slow_cold
+   * - lv NMOS
+     - 0.13
+     - 0.44
+     - 0.54
+   * - lv NMOS
+     - 10
+     - 0.16
+     - 0.25
+   * - lv PMOS
+     - 0.13
+     - -0.40
+     - -0.53
+   * - hv NMOS
+     - 0.45
+     - 0.61
+     - 0.71
+   * - hv PMOS
+     - 0.4
+     - -0.59
+     - -0.73
+
+Three consequences shaped the sizes.
+
+* The reverse short-channel effect lowers the NMOS threshold by 0.28 V from
+  0.13 um to 10 um. A long device is therefore leakier, not safer. We keep
+  every device that must block at L = 0.13 um and use a long L only where we
+  want a slow device (the input gate ``xtgbn``, the delay stages).
+* At slow_cold and 1.08 V the main switch keeps only about 0.4 V of overdrive at
+  Vin = VDD once body effect is counted. Ron·W of the lv NMOS at VGS = 1.05 V
+  is 828 ohm·um with VSB = 0 and 1117 ohm·um with VSB = 1.0 V at typical (1237 at
+  slow_cold), so meeting 60 ohm over the range takes W = 24 um, about four times
+  the paper's ratio of switch width to sampling capacitance.
+* Ron's second difference over the input range is small in this kit: 0.75 ohm
+  at W = 10 um and 0.88 VDD at typical, 4.2 ohm at slow_cold
+  (``tables/ron_vs_vin_d2.csv``). At W = 24 um that is 0.3 ohm and 1.8 ohm,
+  well inside the 7 ohm that the HD3 budget allows.
+
+Source-tied bulks
+-----------------
+
+Every PMOS whose terminals go above VDD sits in an n-well tied to its own
+source, so that no drain junction is forward biased in track. The wells are:
+
+* CB's top: ``xlift`` and ``xrech`` share one n-well on ``cbt``.
+* The main gate: ``xguard`` has a thin-oxide n-well on ``gate``, and ``xprot``
+  a thick-oxide one on the same net.
+
+The junction from each well to the p-substrate is reverse biased by VDD+Vin, at
+most 2.64 V, which the well diode stands. The wells add about 6 fF to the gate
+and 3 fF to CB's top, which is part of the fixed capacitance in the charge
+balance below and is carried as a wire load in the schematic. The PMOS of the
+input transmission gates and the lift-node pull-ups never see more than VDD and
+share the VDD well. The NMOS bulks, the main switch's included, stay at VSS.
+
+Thick-oxide devices
+-------------------
+
+A device stays thin-oxide (``sg13_lv``) only where its VGS, VGD and VDS stay
+below VDD+0.1 V in every phase and edge, power-up included. Five devices moved
+to ``sg13_hv``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Why
+   * - xgdhv
+     - its drain is the gate, at up to VDD+Vin (2.64 V at 1.32 V)
+   * - xgrhv
+     - its drain is the guard node, at up to VDD+Vin
+   * - xgpre
+     - its source is the guard node, at up to VDD+Vin while its gate is at VSS
+       after trk falls
+   * - xpre, xprot
+     - the node between them floats between precharges and is kicked about
+       0.2 V past VSS by the gate's fall and past VDD by the lift, which puts
+       1.4 V on a thin-oxide xpre
+
+The table below gives each device's largest VGS / VGD / VDS in each phase,
+from the stress bench at typical. Columns are the phases by the state of
+``pre``, ``trk`` and ``hld``. "edges" holds the instants when none of them is
+high, and "power-up" the supply ramp.
+
+.. include:: stress_typical.rst
+
+Bootstrap capacitor
+-------------------
+
+CB is sized from the full charge balance of the gate node at Vin = VDD. Before
+the lift, CB holds VDD and the gate sits at VDD with the main switch's channel
+not yet formed. After it, with VGS = Vg - Vin:
+
+.. math::
+
+   C_B (V_{DD} - V_{GS}) = (C_{fix} + C_{ov}) V_{GS} + C_{ch} (V_{GS} - V_T)
+
+where Cfix is the fixed capacitance on the gate, the guard and CB's top, Cov the
+main switch's overlaps and Cch its channel. The design target is 0.88 VDD at
+every corner. ``tools/cb_sweep.py`` runs the whole front end with the positive
+input at VDD and reads VGS at the third sampling edge for several unit counts.
+
+.. list-table:: VGS (V) at Vin = VDD against CB, from tools/cb_sweep.py on the schematic
+   :header-rows: 1
+
+   * - Units
+     - CB (fF)
+     - typical, 1.2 V
+     - slow_cold, 1.08 V
+     - fast, 1.32 V
+   * - 6
+     - 375
+     - 1.035 (0.862 VDD)
+     - 0.943 (0.873 VDD)
+     - 1.115 (0.845 VDD)
+   * - 8
+     - 500
+     - 1.071 (0.892 VDD)
+     - 0.973 (0.901 VDD)
+     - 1.159 (0.878 VDD)
+   * - 10
+     - 625
+     - 1.094 (0.911 VDD)
+     - 0.992 (0.919 VDD)
+     - 1.187 (0.900 VDD)
+   * - 12
+     - 750
+     - 1.110 (0.925 VDD)
+     - 1.006 (0.931 VDD)
+     - 1.207 (0.914 VDD)
+   * - 14
+     - 875
+     - 1.122 (0.935 VDD)
+     - 1.015 (0.940 VDD)
+     - 1.222 (0.926 VDD)
+
+Fitting the balance to the typical column gives Cfix + Cov + Cch = 75 fF and
+Cch·VT = 15.5 fC. CB = 500 fF would give 0.89 VDD at typical but only 0.878 VDD
+at fast, where the cap corner takes 10 % off CB, so we use ten units, which keep
+0.90 VDD at fast and leave room for the 15 mV of gate droop over the track
+window. By the same fit a CB of one unit would give about 0.55 VDD.
+
+Top-plate reset
+---------------
+
+The bottom plate moves from the previous sample's level to the new input when
+the switch turns on, and the current that charges it flows out of the top plate
+through the reset switch. A single reset switch must be weak enough that its own
+channel charge keeps the differential pedestal below 1 mV at 3 sigma, which with
+this kit's mismatch means W = 20 um or less (264 uV sigma at W = 20 um, 341 uV at
+W = 30 um, from the pedestal bench), and then 1 pF at 1 V/ns lifts the top
+plate 100 mV above VDD, past the reset PMOS's rating.
+
+``sarp_bpswitch`` therefore has two PMOS switches. The strong one (40 um) is on
+from the clock's rising edge until ``rst`` falls about 2.1 ns into track, after
+precharge and lift are over. The weak one (12 um, about 160 ohm) stays on until
+``smp`` falls, returns the strong switch's charge to VDD in the 5.8 ns left, and
+alone sets the sampling instant and the pedestal. Each has a driver of three
+inverters, so the PMOS is on while its phase is high.
+
+Phases
+------
+
+``sarp_phasegen`` makes every phase from the clock through cross-coupled NOR
+gates and delay chains. ``s = NOR(ckb, hld)`` and ``h = NOR(ck, sfb)`` form the
+non-overlapping pair, so ``s`` cannot rise until ``hld`` is really low and ``hld``
+cannot rise until ``s`` has been low for a stage. ``pre``, ``trk`` and ``rst``
+are gated from ``s`` by chains of long-channel delay stages, and ``hold`` rises
+two stages after ``hld``. ``smp`` is two gates from the clock, so it always falls
+first.
+
+.. list-table:: Phase timing at typical, from the phases bench on the schematic
+   :header-rows: 1
+
+   * - Interval
+     - Value
+   * - hold low to pre high
+     - 225 ps
+   * - precharge width
+     - 1.40 ns
+   * - pre low to trk high
+     - 223 ps
+   * - track window
+     - 8.16 ns
+   * - rst low after trk high
+     - 2.11 ns
+   * - smp low before trk low
+     - 295 ps
+   * - trk low to hld high
+     - 364 ps
+   * - hld high to hold high
+     - 640 ps
+   * - hold window
+     - 8.99 ns

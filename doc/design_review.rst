@@ -1,0 +1,146 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+requirements and the plan, and who worked concrete failing cases through it.
+A second review of the plan added four cases, listed after the first ten. The
+table keeps each finding with the case that showed it, its severity, what the
+design does about it and the bench row or test that exercises it. Rows named
+here are rows of ``signoff/sarp.toml`` or of the locked limits it includes.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With the input sampled onto the top plates, the main switch's channel
+       and overlap charge lands on the charge that the SAR reads: 4 to 11 mV
+       differential at 0.9 of full scale.
+     - serious
+     - Bottom-plate sampling. The input reaches the bottom plates through the
+       bootstrapped switches, and PMOS switches reset the top plates to VDD
+       and open first, so the main switch's charge lands on a plate that the
+       CDAC drives in hold.
+     - ``function_typical``, ``function``, ``pedestal``
+   * - 2
+     - With both plates floating in hold, the turn-off kick takes a plate below
+       VSS and the held value drifts by 2 to 3 mV.
+     - serious
+     - Every bench loads the bottom plates with a CDAC stand-in (100 ohm
+       transmission gates of kit transistors, driven by ``hold``) and reads
+       the differential top-plate voltage in hold, after the stand-in has
+       settled.
+     - ``function``, ``sfdr``, ``pedestal``, ``settling``; the stress bench
+       prints the least top-plate voltage in hold (``top_hold_min``)
+   * - 3
+     - CB sized without the main switch's own gate charge gives VGS of 0.80 to
+       0.81 VDD at slow_cold with Vin = VDD.
+     - serious
+     - CB is ten 62.5 fF units (625 fF), sized from the full charge balance at
+       Vin = VDD (design note, "Bootstrap capacitor").
+     - ``vgs_track``; the planted one-unit CB fault is not built yet and is
+       listed in ``signoff/pending``
+   * - 4
+     - Transmission gates with their NMOS halves at VDD leave a dead band near
+       mid-rail at slow_cold, and a five-point VGS bench misses it.
+     - serious
+     - The NMOS halves are driven from the guard node, which follows the
+       bootstrapped gate in track. The vgs bench ramps both inputs so that the
+       two sides together take a sample at least every 10.3 mV.
+     - ``vgs_track`` (ramp bench), ``sfdr``
+   * - 5
+     - A fast input edge in track puts VDD plus the plate's lag across the main
+       switch's gate and drain.
+     - serious
+     - Input steps arrive only in hold. Every bench that steps its input does
+       so in hold.
+     - ``lv_stress`` (steps both ways in hold); the input slew allowed in track
+       goes into the datasheet, which is not written yet
+   * - 6
+     - The bottom plate's surge in precharge lifts the top plate above VDD
+       through the reset switch's resistance.
+     - serious
+     - The reset is split into a strong switch that carries the surge and
+       opens about 2 ns into track, and a weak one that stays on until the
+       sampling edge and alone sets the pedestal (design note, "Top-plate
+       reset"). This replaces the plan's slew limit of 0.5 V/ns.
+     - ``top_over``, ``lv_stress``, ``pedestal``
+   * - 7
+     - At the low cap corner and 125 C the noise budget did not close, and
+       integrating to 10 times the bandwidth reads 4 % low.
+     - moderate
+     - The noise bench integrates to 100 times the track bandwidth measured in
+       the same run and prints kT/(Cs+Ctop) beside the figure.
+     - ``noise`` at 125 C
+   * - 8
+     - HD3 terms of one harmonic were added as if independent.
+     - moderate
+     - Budgeted as an amplitude sum. The sizing tables give Ron's second
+       difference over the input range.
+     - ``sfdr``; ``tables/ron_vs_vin_d2.csv``
+   * - 9
+     - CI time left out the longest runs.
+     - moderate
+     - One SFDR run is timed at slow on the schematic before the record length
+       is fixed, and the README records each bench's run time.
+     - README, "Run times"
+   * - 10
+     - The top-plate driver's polarity was not defined.
+     - moderate
+     - The fix as first written (an even number of inverters) would turn a
+       PMOS switch on while smp is low. Each driver has three inverters, so the
+       PMOS is on while smp (or rst) is high.
+     - ``function_typical``
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - SAR bit trials that start with the MSB on either side can lift a top
+       plate above VDD, where the reset PMOS's channel and drain junction
+       conduct, while a stand-in that only drives VSS never shows it.
+     - serious
+     - The CDAC sequence is part of the interface. Both bottom plates start at
+       VSS and each trial raises only the side whose top plate is lower. With
+       the input common mode at VDD/2 this keeps both top plates at or below
+       VDD - VCM + FS/4 (1.1 V at 1.2 V).
+     - ``cdac_top`` (the cdac bench runs ten trials for three inputs)
+   * - A2
+     - hold rose with hld, so the CDAC could drive a bottom plate while the
+       main gate was still bootstrapped.
+     - serious
+     - hold follows hld through two delay stages, and the bootstrap pulls its
+       gate down only after CB's bottom is low. The CDAC stand-in has the
+       100 ohm of a real driver.
+     - ``hold_gap`` (at least 100 ps from both gates below 0.5 V to hold)
+   * - A3
+     - NMOS halves driven from the main gate turn on in precharge, so either
+       CB discharges into VDD or the input is shorted to VSS.
+     - serious
+     - The NMOS halves are driven from the guard node, which is held at VSS
+       through precharge and rises only with trk.
+     - ``cb_bottom_pre``
+   * - A4
+     - A precharge ramp fast enough for the plan's 1.2 ns budget exceeds the
+       0.5 V/ns plate slew that the 130 ohm reset switch needs.
+     - serious
+     - The strong reset switch of finding 6 takes the surge at any slew, so the
+       ramp no longer has a slew budget.
+     - ``top_over``, ``lv_stress``

@@ -1,0 +1,267 @@
+"""Figures of the Sarp benches, read from the run folder that signoff gives."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from sarp import MeasurementError, feedthrough, linearity, noise, power, samples, settling, spectrum, stress
+from sarp.rawfile import read_raw
+
+BOLTZMANN = 1.380649e-23
+FULL_SCALE = 1.0
+GATE_OFF = 0.5
+STAIRCASE = [-FULL_SCALE + 2 * FULL_SCALE * k / 7 for k in range(8)]
+
+
+class Run:
+    """One run folder and its corner."""
+
+    def __init__(self, folder=None):
+        folder = folder or os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasurementError("SIGNOFF_DIR is not set, so there is no run folder to read")
+        self.folder = Path(folder)
+        self.vdd = _environment_number("SIGNOFF_VDD")
+
+    def raw(self, name, vectors, plot=None):
+        return read_raw(self.folder / name, vectors, plot)
+
+    def held(self, name, period, after=0.0):
+        """Differential top-plate values read in every hold that starts after a time, as the SAR reads them."""
+        data = self.raw(name, ["v(topp)", "v(topn)", "v(hold)"])
+        kept = data["time"] >= after
+        read_delay, window = 0.2 * period, 0.05 * period
+        return samples.held_samples(
+            data["time"][kept], (data["v(topp)"] - data["v(topn)"])[kept], data["v(hold)"][kept],
+            self.vdd / 2, read_delay, window)
+
+
+def _environment_number(name):
+    text = os.environ.get(name)
+    if text is None:
+        raise MeasurementError(f"{name} is not set")
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasurementError(f"{name} is {text!r}, not a number") from None
+
+
+def _count(values, expected, what):
+    if len(values) != expected:
+        raise MeasurementError(f"{what}: found {len(values)} samples, expected {expected}")
+    return values
+
+
+def _print(name, value, digits=6):
+    value = float(value)
+    if not math.isfinite(value):
+        raise MeasurementError(f"{name} is not finite")
+    print(f"{name} = {value:.{digits}g}")
+
+
+def function(run):
+    held = _count(run.held("function.raw", 20e-9), 9, "function")
+    fit = linearity.line_fit(STAIRCASE, held[1:])
+    _print("error_uv", abs(fit.worst_residual) * 1e6)
+    _print("gain", fit.gain)
+    _print("offset_mv", fit.offset * 1e3)
+
+    names = ["v(hold)", "v(xdut.pre)"] + [f"v(xdut.xbs{side}.{node})" for side in "pn" for node in ("gate", "cbb")]
+    data = run.raw("function.raw", names)
+    _print("hold_margin_ps", hold_margin(
+        data["time"], data["v(hold)"], np.maximum(data["v(xdut.xbsp.gate)"], data["v(xdut.xbsn.gate)"]),
+        run.vdd) * 1e12)
+
+    precharge = data["v(xdut.pre)"] > run.vdd / 2
+    if not precharge.any():
+        raise MeasurementError("pre never rises")
+    bottom = np.maximum(data["v(xdut.xbsp.cbb)"], data["v(xdut.xbsn.cbb)"])
+    _print("cbb_pre_mv", 1e3 * bottom[precharge].max())
+
+
+def hold_margin(time, hold, gate, vdd):
+    """Least time from both gates falling below GATE_OFF to hold rising through 0.1 VDD."""
+    rises = samples.edges(time, hold, 0.1 * vdd, rising=True)
+    falls = samples.edges(time, gate, GATE_OFF, rising=False)
+    margins = []
+    for rise in rises:
+        near = falls[np.abs(falls - rise) < 5e-9]
+        if near.size != 1:
+            raise MeasurementError(f"hold rising at {rise:.4g} s has {near.size} gate turn-offs within 5 ns")
+        margins.append(rise - near[0])
+    return min(margins)
+
+
+def sfdr(run, period=20e-9, name="sfdr"):
+    held = _count(run.held(f"{name}.raw", period), 130, name)[2:]
+    result = spectrum.sfdr(held, coherent=True)
+    _print("sfdr_db", result.sfdr_db)
+    _print("spur_bin", result.spur_bin)
+    if result.harmonic is not None:
+        _print("spur_harmonic", result.harmonic)
+
+
+def sfdr100(run):
+    sfdr(run, 10e-9, "sfdr100")
+
+
+def vgs(run):
+    names = ["v(inp)", "v(inn)", "v(botp)", "v(botn)", "v(xdut.xbsp.gate)", "v(xdut.xbsn.gate)", "v(xdut.smp)"]
+    data = run.raw("vgs.raw", names)
+    time = data["time"]
+    instants = _count(samples.edges(time, data["v(xdut.smp)"], run.vdd / 2, rising=False), 66, "vgs")
+    values, inputs = [], []
+    for side in "pn":
+        gate = samples.sample_at(time, data[f"v(xdut.xbs{side}.gate)"], instants)
+        source = samples.sample_at(time, data[f"v(in{side})"], instants)
+        plate = samples.sample_at(time, data[f"v(bot{side})"], instants)
+        values.append(gate - np.maximum(source, plate))
+        inputs.append(source)
+    values, inputs = np.concatenate(values), np.concatenate(inputs)
+    least = int(np.argmin(values))
+    _print("ratio_min", values[least] / run.vdd)
+    _print("vin_at_min", inputs[least])
+    _print("step_mv", 1e3 * np.max(np.diff(np.sort(inputs))))
+
+
+def settling_figures(run):
+    held = _count(run.held("settling.raw", 20e-9), 11, "settling")
+    gain = (held[6] - held[2]) / (2 * FULL_SCALE)
+    rising = settling.settling_error(held, 3, 6) / gain * 1e6
+    falling = settling.settling_error(held, 7, 10) / gain * 1e6
+    _print("error_uv", max(abs(rising), abs(falling)))
+    _print("rising_uv", rising)
+    _print("falling_uv", falling)
+
+
+def stress_figures(run):
+    texts = [(run.folder / "run.sp").read_text(), (run.folder / "cells.spice").read_text()]
+    devices = [device for device in stress.flatten(texts) if device.name.startswith("xdut.")]
+    if not devices:
+        raise MeasurementError("no device of the front end found in the netlist")
+    node_names = stress.nodes(devices)
+    data = run.raw("stress.raw", node_names + ["topp", "topn", "hold"])
+    voltages = {name: data[name] for name in node_names}
+    voltages["time"] = data["time"]
+    result = stress.margins(devices, voltages, run.vdd)
+    _print("lv_margin_mv", result.lv_margin_mv)
+    _print("hv_margin_mv", result.hv_margin_mv)
+    for label, entry in (("lv", result.lv), ("hv", result.hv)):
+        if entry is not None:
+            print(f"{label} worst: {entry.device.name} {entry.pair} {entry.largest:.4f} V "
+                  f"at {entry.time * 1e9:.2f} ns")
+
+    time, top = data["time"], np.maximum(data["topp"], data["topn"])
+    powered = time > 210e-9
+    _print("top_over_mv", 1e3 * (top[powered].max() - run.vdd))
+    held = powered & (data["hold"] > run.vdd / 2)
+    if not held.any():
+        raise MeasurementError("no hold phase after the supply ramp")
+    _print("top_hold_min", np.minimum(data["topp"], data["topn"])[held].min())
+
+
+def noise_figures(run):
+    ac = run.raw("noise_ac.raw", ["v(ncap)", "i(vctest)"])
+    frequency, gain = ac["frequency"], np.abs(ac["v(ncap)"])
+    below = np.flatnonzero(gain < gain[0] / math.sqrt(2))
+    if below.size == 0:
+        raise MeasurementError("the track bandwidth lies beyond the AC sweep")
+    bandwidth = frequency[below[0]]
+    current = np.interp(1e6, frequency, ac["i(vctest)"].imag)
+    capacitance = abs(current) / (2 * math.pi * 1e6)
+
+    spectrum_data = run.raw("noise.raw", ["onoise_spectrum"])
+    sampled = noise.integrate(spectrum_data["frequency"], spectrum_data["onoise_spectrum"],
+                              spectrum_data["frequency"][0], 100 * bandwidth)
+    kelvin = _environment_number("SIGNOFF_TEMP") + 273.15
+    _print("sampled_uv", sampled * 1e6)
+    _print("ktc_uv", math.sqrt(2 * BOLTZMANN * kelvin / capacitance) * 1e6)
+    _print("ctotal_ff", capacitance * 1e15)
+    _print("bandwidth_ghz", bandwidth * 1e-9)
+    print("note: the sampled noise is an estimate from .noise, integrated to 100 times the track bandwidth")
+
+
+def pedestal(run):
+    data = run.raw("pedestal.raw", ["v(topp)", "v(topn)", "v(xdut.smp)", "v(xdut.trk)"])
+    time = data["time"]
+    smp_falls = samples.edges(time, data["v(xdut.smp)"], run.vdd / 2, rising=False)
+    trk_falls = samples.edges(time, data["v(xdut.trk)"], run.vdd / 2, rising=False)
+    _count(smp_falls, 3, "pedestal smp edges")
+    _count(trk_falls, 3, "pedestal trk edges")
+    before, after = smp_falls[2] - 50e-12, trk_falls[2] - 20e-12
+    if after <= smp_falls[2]:
+        raise MeasurementError("trk falls before smp, the sampling lead is negative")
+    difference = data["v(topp)"] - data["v(topn)"]
+    common = (data["v(topp)"] + data["v(topn)"]) / 2
+    step = samples.sample_at(time, difference, [before, after])
+    step_common = samples.sample_at(time, common, [before, after])
+    _print("diff_uv", (step[1] - step[0]) * 1e6)
+    _print("common_mv", (step_common[1] - step_common[0]) * 1e3)
+
+
+def power_figures(run):
+    data = run.raw("power.raw", ["i(vdd)"])
+    _print("total_uw", power.average_power(data["time"], data["i(vdd)"], run.vdd, 45e-9, 245e-9) * 1e6)
+
+
+def startup_figures(run):
+    held = run.held("startup.raw", 20e-9, after=200e-9)
+    _print("cycles", settling.startup_cycles(held, 1e-3))
+    _print("samples", held.size)
+
+
+def feedthrough_figures(run):
+    data = run.raw("feedthrough.raw", ["v(topp)", "v(topn)", "v(sp)", "v(sn)"])
+    time = data["time"]
+    window = time > 60e-9
+    frequency = 24.609375e6
+    held = feedthrough.tone_amplitude(time[window], (data["v(topp)"] - data["v(topn)"])[window], frequency)
+    source = feedthrough.tone_amplitude(time[window], (data["v(sp)"] - data["v(sn)"])[window], frequency)
+    _print("ft_db", 20 * math.log10(held / source))
+
+
+def cdac(run):
+    data = run.raw("cdac.raw", ["v(topp)", "v(topn)", "v(hold)"])
+    time = data["time"]
+    held = (time > 30e-9) & (data["v(hold)"] > run.vdd / 2)
+    if not held.any():
+        raise MeasurementError("no hold phase with bit trials")
+    highest = np.maximum(data["v(topp)"], data["v(topn)"])[held].max()
+    _print("top_margin_mv", 1e3 * (run.vdd - highest))
+    _print("top_max", highest)
+
+
+BENCHES = {
+    "function": function,
+    "sfdr": sfdr,
+    "sfdr100": sfdr100,
+    "vgs": vgs,
+    "settling": settling_figures,
+    "stress": stress_figures,
+    "noise": noise_figures,
+    "pedestal": pedestal,
+    "power": power_figures,
+    "startup": startup_figures,
+    "feedthrough": feedthrough_figures,
+    "cdac": cdac,
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m sarp.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[0]](Run())
+    except (MeasurementError, OSError) as error:
+        print(f"error: {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

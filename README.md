@@ -1,0 +1,174 @@
+# Sarp
+
+Sarp is a differential rail-to-rail sampling front end for a 10- to 12-bit SAR
+ADC on IHP SG13G2. Each side has a precharged bootstrapped NMOS switch that
+samples the input onto the bottom plate of a 1 pF cap_cmim array, and PMOS
+switches that hold the array's top plate at VDD until the sampling edge. A
+phase generator of cross-coupled NOR gates and delay chains makes every phase
+from one clock. The target is 66 dB SFDR at 50 MS/s near Nyquist with a 2.0 Vpp
+differential input, at every corner from 1.08 to 1.32 V and -40 to 125 C.
+
+```
+               +----------------------------- sarp_frontend -----------------------------+
+inp --25 ohm-->|--> sarp_bootstrap (P) --> botp ==sarp_caparray== topp <-- sarp_bpswitch (P)|--> topp
+               |                                                         (weak + strong    |--> botp
+               |                                                          PMOS to VDD)     |
+clk --50 ohm-->|--> sarp_phasegen --> pre, trk, hld_b (+ inverses) to both bootstraps       |
+               |                  --> smp, rst to both reset switches                     |--> hold
+               |                                                                          |
+inn --25 ohm-->|--> sarp_bootstrap (N) --> botn ==sarp_caparray== topn <-- sarp_bpswitch (N)|--> topn, botn
+               +--------------------------------------------------------------------------+
+```
+
+## Results
+
+Every figure below comes from `signoff run signoff/sarp.toml` (the CI job) on
+the **schematic**: hand-written netlists with estimated wire loads, no layout
+yet. "Worst" is the worst corner of the run. Rows not met are listed in
+`signoff/pending` with their reason.
+
+| Row | Limit | Typical | Worst (corner) | Status |
+|---|---|---|---|---|
+| function_typical | at most 1000 uV | 35.7 uV | 35.7 uV (typical only) | met |
+| function | at most 1000 uV | 35.7 uV | 105.6 uV (fast) | met |
+| startup | at most 3 cycles | 0 | 0 (every corner) | met |
+| sfdr | at least 66 dB | 90.2 dB | 83.9 dB (fast) | met |
+| vgs_track | at least 0.85 VDD | 0.908 VDD | 0.896 VDD (fast) | met |
+| settling | at most 200 uV, slow corner | | 193.0 uV (slow) | met |
+| lv_stress | at least 0 mV | 2.0 mV | -6.7 mV (fast) | pending |
+| hv_stress | at least 0 mV | 1039 mV | 833 mV (fast) | met |
+| noise (an estimate from .noise) | at most 125 uV at 125 C | 124.2 uV | 133.4 uV (fast) | pending |
+| pedestal | within 1000 uV, 3 sigma about the mean | -150 to 923 uV over 30 seeds | | met |
+| power | at most 250 uW, typical | 85.7 uW | | met |
+| model_agreement | at most 3 dB | no model yet | | pending |
+| feedthrough (stretch) | at most -66 dB | -141.4 dB | -135.8 dB (slow_cold) | met |
+| sfdr_100 (stretch) | at least 72 dB, typical | 82.8 dB | | met |
+| cdac_top (project) | at least 0 mV | 43.3 mV | 17.9 mV (slow_cold) | met |
+| hold_gap (project) | at least 100 ps | 167 ps | 118 ps (fast) | met |
+| cb_bottom_pre (project) | at most 50 mV | 3.5 mV | 4.7 mV (fast) | met |
+| top_over (project) | at most 80 mV | 52.9 mV | 92.4 mV (slow) | pending |
+| phase_hold_pre (project) | at least 100 ps | 225 ps | 149 ps (fast) | met |
+| phase_pre_trk (project) | at least 100 ps | 223 ps | 148 ps (fast) | met |
+| phase_lead (project) | 150 to 600 ps | 295 ps | 195 to 474 ps | met |
+| phase_trk_hld (project) | at least 100 ps | 272 ps | 181 ps (fast) | met |
+| phase_hold (project) | at least 8.5 ns | 9.08 ns | 8.45 ns (slow) | pending |
+| phase_rst (project) | at least 2 ns | 5.75 ns | 2.76 ns (slow) | met |
+| phase_power (project) | at most 50 uW, typical | 49.2 uW | | met |
+| phase_startup (project) | at most 0 periods | 0 | 0 (every corner) | met |
+
+## Commands
+
+The sign-off, which is the main job:
+
+    make signoff
+
+The tests, then the sign-off, as CI runs them (`.ci/run` installs the Python
+packages first):
+
+    make check
+
+`make tables` sweeps the sizing tables from the kit models, and
+`python3 tools/cb_sweep.py --corner typical` repeats the CB sweep of the design
+note.
+
+## Tools
+
+The project needs these on the machine:
+
+- `signoff`, the sign-off command, which runs the benches at every corner and
+  judges each row. Only a run whose last line is `SIGNOFF PASS` is signed off.
+  `SIGNOFF OPEN` means that everything that failed is listed in
+  `signoff/pending`.
+- ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+- Python 3.11 with the packages in `requirements.txt` (numpy, spicelib,
+  matplotlib, pytest), all from PyPI.
+
+## Blocks and ports
+
+Each block is a hand-written ngspice subcircuit in `spice/`, with the reason
+for each size beside the device. `sarp_frontend` only connects the blocks and
+carries the estimated wire loads between them.
+
+| Block | Ports | Contents |
+|---|---|---|
+| sarp_bootstrap | vdd vss vin vout pre pre_b trk trk_b hld_b | main switch, CB (10 cap_cmim units), precharge pair, transmission gates, guard path, protected pull-downs, release gate |
+| sarp_bpswitch | vdd vss top smp rst | weak (8 um) and strong (60 um) PMOS from the top plate to VDD, each with a three-inverter driver |
+| sarp_phasegen | vdd vss clk pre pre_b trk trk_b smp rst hld hld_b hold | clock buffer, cross-coupled NOR pair, delay chains, output drivers |
+| sarp_caparray | top bot | 1 pF as 16 cap_cmim units of 6.4 um square; top is the MIM top plate |
+| sarp_frontend | vdd vss inp inn clk topp topn botp botn hold | both sides, the phase generator, wire loads |
+
+| Top port | Direction | Use |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| inp, inn | analog input | 2.0 Vpp differential full scale, common mode VDD/2, from 25 ohm per leg |
+| clk | input | 50 MHz (100 MHz for the stretch row), CMOS levels; high is the sampling window |
+| topp, topn | analog output | top plates: at VDD while sampling, then the comparator inputs |
+| botp, botn | analog | bottom plates: driven by the switches while sampling and by the CDAC in hold |
+| hold | output | high while the CDAC may drive the bottom plates |
+
+In hold the CDAC must start both bottom plates at VSS and raise, at each bit
+trial, only the side whose top plate is lower. With the input common mode at
+VDD/2 this keeps both top plates below VDD (the `cdac_top` row).
+
+## Phases
+
+All phases come from the clock edges. The rising edge ends `hold` and `hld`,
+turns on both reset switches (`smp`, `rst`) and starts the precharge. At the
+falling edge `smp` falls first (the sampling instant), then `trk`, then `hld`,
+and `hold` follows once both main gates are down.
+
+| Phase | Rises | Falls |
+|---|---|---|
+| smp | clock rise | clock fall, first of all |
+| rst | with smp | about 2.1 ns after trk rises |
+| pre | 225 ps after hold falls | after six delay stages, 1.40 ns |
+| trk | 223 ps after pre falls | 295 ps after smp falls |
+| hld | 272 ps after trk falls | clock rise |
+| hold | two delay stages after hld (640 ps), once the gates are below 0.5 V | clock rise |
+
+The design note (`doc/design_note.rst`) gives the timing at typical, and the
+`phase_*` rows hold it at every corner.
+
+## Benches
+
+Every bench is a plain ngspice deck in `benches/`. The input comes from 25 ohm
+per leg and the clock through 50 ohm with 50 ps edges. `benches/fixture.spice`
+loads each top plate with a comparator input pair of kit transistors and each
+bottom plate with a CDAC stand-in: 100 ohm transmission gates, driven by
+`hold`, to a level that is VSS except in the cdac bench. Held values are read
+in hold, 4 ns after `hold` rises, as the SAR reads them. Figures that ngspice
+can't compute come from the `sarp` Python package (`python3 -m sarp.post BENCH`).
+
+| Bench | Stimulus | Figures | Run time at typical |
+|---|---|---|---|
+| function | 8 differential DC levels over full scale, one a period | worst deviation from the best line (uV), gain, offset, hold_margin_ps, cbb_pre_mv | 45 s |
+| sfdr | coherent sine, 128 samples, fin = 63/128 fs | SFDR (dB) | 7 min |
+| sfdr100 | the same at 100 MS/s | SFDR (dB) | 9 min |
+| vgs | inp ramps 0 to VDD and inn VDD to 0 over 64 periods | least VGS at the sampling edge over VDD | 5 min |
+| settling | full-scale steps both ways in hold | error at the end of track, input-referred (uV) | 55 s |
+| stress | supply ramp, sine, both rails, rail-to-rail steps in hold | least lv and hv margin (mV), top plate above VDD, least top plate in hold | 2 min |
+| noise | .noise in a static precharge state at 125 C | sampled noise (uV, an estimate), kT/(Cs+Ctop) | 2 s |
+| pedestal | DC at +0.9 of full scale, 30 mismatch seeds | top-plate step across the smp edge (uV) | 2 min (30 seeds) |
+| power | full-scale sine near Nyquist, 10 periods | supply power (uW) | 1 min |
+| startup | supply ramp from 0 in 200 ns with the clock running | cycles to 1 mV of steady state | 75 s |
+| feedthrough | sine with the clock stopped in hold | held ripple over input (dB) | 55 s |
+| cdac | ten upward SAR bit trials for three inputs | top-plate margin below VDD (mV) | 30 s |
+| phases, phases_startup | the phase generator alone | phase intervals, power, periods to the right sequence | 70 s |
+
+Run times are from `signoff sim` at typical with one other run sharing the machine. The whole `signoff run` took 19 minutes on 8 cores (1123 s for the spec check). The SFDR record stays at 128
+samples: one SFDR run at slow took 8.6 minutes alone on the machine (`signoff sim
+signoff/sarp.toml sfdr --corner slow`, schematic), under the
+10 minutes that would have moved it to 64 samples.
+
+## Where things are
+
+| Folder | Contents |
+|---|---|
+| spice/ | the blocks |
+| benches/ | the decks, their fixture, and the script that writes the cdac deck |
+| sarp/ | measurement code: raw files, spectrum, held samples, line fit, settling, stress, noise, power, and the bench posts |
+| tests/ | pytest tests of the measurement code, inputs in tests/cases/ |
+| tables/ | sizing tables swept from the kit models and their scripts |
+| tools/ | the CB sweep and the generator of the design note's stress table |
+| doc/ | design note, design review, notes on design failures, plots |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
