@@ -281,12 +281,20 @@ this kit's mismatch means W = 20 um or less (264 uV sigma at W = 20 um, 341 uV a
 W = 30 um, from the pedestal bench), and then 1 pF at 1 V/ns lifts the top
 plate 100 mV above VDD, past the reset PMOS's rating.
 
-``sarp_bpswitch`` therefore has two PMOS switches. The strong one (40 um) is on
+``sarp_bpswitch`` therefore has two PMOS switches. The strong one (60 um) is on
 from the clock's rising edge until ``rst`` falls about 2.1 ns into track, after
-precharge and lift are over. The weak one (12 um, about 160 ohm) stays on until
-``smp`` falls, returns the strong switch's charge to VDD in the 5.8 ns left, and
-alone sets the sampling instant and the pedestal. Each has a driver of three
-inverters, so the PMOS is on while its phase is high.
+precharge and lift are over. The weak one (8 um, about 240 ohm) stays on until
+``smp`` falls, returns the strong switch's charge to VDD in the 5.8 ns left (2.8 ns
+at slow), and alone sets the sampling instant and the pedestal. Each has a driver
+of three inverters, so the PMOS is on while its phase is high. With the 8 um weak
+switch the pedestal over 30 seeds is 387 uV mean and 179 uV sigma, so mean plus
+3 sigma is 0.92 mV, and the surge stays at 53 mV above VDD at typical and 92 mV
+at slow (both from ``signoff run signoff/sarp.toml``, schematic).
+
+The weak switch has a cost in noise. The kit's lv PMOS model scales its thermal
+noise by 1.85 (its FNTO parameter), so the more of the sampling loop's
+resistance sits in the weak switch, the further the sampled noise rises above
+kT/C (``doc/notes/noise-over-ktc.rst``).
 
 Phases
 ------
@@ -299,7 +307,7 @@ are gated from ``s`` by chains of long-channel delay stages, and ``hold`` rises
 two stages after ``hld``. ``smp`` is two gates from the clock, so it always falls
 first.
 
-.. list-table:: Phase timing at typical, from the phases bench on the schematic
+.. list-table:: Phase timing at typical, from the phases bench in signoff run signoff/sarp.toml, schematic
    :header-rows: 1
 
    * - Interval
@@ -317,8 +325,8 @@ first.
    * - smp low before trk low
      - 295 ps
    * - trk low to hld high
-     - 364 ps
+     - 272 ps
    * - hld high to hold high
      - 640 ps
    * - hold window
-     - 8.99 ns
+     - 9.08 ns
