@@ -136,7 +136,8 @@ per leg and the clock through 50 ohm with 50 ps edges. `benches/fixture.spice`
 loads each top plate with a comparator input pair of kit transistors and each
 bottom plate with a CDAC stand-in: 100 ohm transmission gates, driven by
 `hold`, to a level that is VSS except in the cdac bench. Held values are read
-in hold, 4 ns after `hold` rises, as the SAR reads them. Figures that ngspice
+in hold, averaged over a twentieth of a period from a fifth of a period after
+`hold` rises (4 ns and 1 ns at 50 MS/s), as the SAR reads them. Figures that ngspice
 can't compute come from the `sarp` Python package (`python3 -m sarp.post BENCH`).
 
 | Bench | Stimulus | Figures | Run time at typical |
