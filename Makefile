@@ -2,7 +2,7 @@ PYTHON := python3
 TABLES_BUILD := build/tables
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff benches tables clean-tables
+.PHONY: check test signoff benches tables clean-tables rules
 
 # Tests, then the sign-off of every configuration
 check: test signoff
@@ -16,6 +16,10 @@ signoff: benches
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# Our own LU.b and wide-line spacing checks on the drawn pair
+rules:
+	$(PYTHON) layout/rules.py build/gds/sarp_pair.gds --cell sarp_pair
 
 # Decks that a script writes
 benches: benches/cdac.sp

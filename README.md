@@ -67,6 +67,9 @@ packages first):
 
     make check
 
+`make rules` runs our own layout rule checks on `build/gds/sarp_pair.gds`
+(see below). It fails until the pair is drawn, and `make check` does not run it yet.
+
 `make tables` sweeps the sizing tables from the kit models, and
 `python3 tools/cb_sweep.py --corner typical` repeats the CB sweep of the design
 note.
@@ -81,7 +84,7 @@ The project needs these on the machine:
   `signoff/pending`.
 - ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 - Python 3.11 with the packages in `requirements.txt` (numpy, spicelib,
-  matplotlib, pytest), all from PyPI.
+  matplotlib, pytest, klayout, gdstk), all from PyPI.
 
 ## Blocks and ports
 
@@ -161,6 +164,45 @@ samples: one SFDR run at slow took 8.6 minutes alone on the machine (`signoff si
 signoff/sarp.toml sfdr --corner slow`, schematic), under the
 10 minutes that would have moved it to 64 samples.
 
+## Layout rules of our own
+
+Two of the kit's rules are measured again by `layout/rules.py`, which reads
+the GDS with the klayout Python module:
+
+    python3 layout/rules.py build/gds/sarp_pair.gds --cell sarp_pair
+
+It prints every violation with its rule and its box in um, then a count per
+rule. It exits with 1 on any violation and with 2 when it cannot check, that
+is when the file cannot be read, the cell is missing, or the cell has no shape
+on Activ, Metal1 to Metal5 or TopMetal2. The values come from the SG13G2
+Layout Rules (sections 5.16, 5.17, 5.25 and 7.2.2).
+
+| Rule | Layer | Beside a line wider than | Parallel run above | Space at least |
+|---|---|---|---|---|
+| M1.e | Metal1 | 0.3 um | 1.0 um | 0.22 um |
+| M1.f | Metal1 | 10.0 um | 10.0 um | 0.60 um |
+| M2.e to M5.e (Mn.e) | Metal2 to Metal5 | 0.39 um | 1.0 um | 0.24 um |
+| M2.f to M5.f (Mn.f) | Metal2 to Metal5 | 10.0 um | 10.0 um | 0.60 um |
+| TM2.bR | TopMetal2 outside IND | 5.0 um | 50.0 um | 5.00 um |
+
+LU.b asks that every part of the N+ Activ in PWell lies within 20 um of a
+substrate tie. We derive the layers as the rules do. PWell is everything
+outside NWell and PWell:block, plus PWell drawing. N+ Activ is Activ under
+neither pSD nor nSD:block, and the gate of an NMOS stays part of it. A
+substrate tie is Activ under pSD in PWell, and it only counts when it holds a
+contact that lies under Metal1, because p+ Activ that no contact reaches ties
+nothing. Which net the tie is on is left to LVS. Each tie is grown by a 20 um
+disc and whatever N+ Activ is left outside is flagged, so a long device with
+one end near a tie still fails at its far end.
+
+The kit's own deck passes some layouts that we fail. Its LU.b flags an N+
+area only when no grown tie touches it at all, and it takes p+ Activ as a tie
+without a contact. Its wide-line checks miss a space with a wide line on both
+sides, and a notch between the wide and the narrow part of one shape, because
+the shared edges of a line and its own wide part shield the measurement. Our
+check turns shielding off for that reason. The tests in `tests/test_rules.py`
+draw a passing and a failing layout for each rule near its limit.
+
 ## Where things are
 
 | Folder | Contents |
@@ -169,6 +211,7 @@ signoff/sarp.toml sfdr --corner slow`, schematic), under the
 | benches/ | the decks, their fixture, and the script that writes the cdac deck |
 | sarp/ | measurement code: raw files, spectrum, held samples, line fit, settling, stress, noise, power, and the bench posts |
 | tests/ | pytest tests of the measurement code, inputs in tests/cases/ |
+| layout/ | our own layout rule checks (LU.b and wide-line spacing) |
 | tables/ | sizing tables swept from the kit models and their scripts |
 | tools/ | the CB sweep and the generator of the design note's stress table |
 | doc/ | design note, design review, notes on design failures, plots |
