@@ -1,6 +1,8 @@
 Sarp function: held samples of a full-scale staircase
 * eight differential levels from -1.0 to +1.0 V in steps of 2/7 V, one a
-* period after a warm-up sample, each change made in hold
+* period after a warm-up sample, each change made in hold 1.5 ns before the
+* clock rises, after every read. The 5 ps step limit resolves the phase edges
+* that hold_margin_ps is read from.
 
 .param vcm={vdd/2}
 vdd vdd 0 {vdd}
@@ -8,21 +10,21 @@ vaux vaux 0 {vdd}
 vclk sclk 0 pulse(0 {vdd} 5n 50p 50p 9.95n 20n)
 
 vinp sp 0 pwl(0 {vcm-0.5}
-+ 42n {vcm-0.5}       42.1n {vcm-0.357143}
-+ 62n {vcm-0.357143}  62.1n {vcm-0.214286}
-+ 82n {vcm-0.214286}  82.1n {vcm-0.071429}
-+ 102n {vcm-0.071429} 102.1n {vcm+0.071429}
-+ 122n {vcm+0.071429} 122.1n {vcm+0.214286}
-+ 142n {vcm+0.214286} 142.1n {vcm+0.357143}
-+ 162n {vcm+0.357143} 162.1n {vcm+0.5})
++ 43.5n {vcm-0.5}         43.6n {vcm-0.357143}
++ 63.5n {vcm-0.357143}    63.6n {vcm-0.214286}
++ 83.5n {vcm-0.214286}    83.6n {vcm-0.071429}
++ 103.5n {vcm-0.071429}   103.6n {vcm+0.071429}
++ 123.5n {vcm+0.071429}   123.6n {vcm+0.214286}
++ 143.5n {vcm+0.214286}   143.6n {vcm+0.357143}
++ 163.5n {vcm+0.357143}   163.6n {vcm+0.5})
 vinn sn 0 pwl(0 {vcm+0.5}
-+ 42n {vcm+0.5}       42.1n {vcm+0.357143}
-+ 62n {vcm+0.357143}  62.1n {vcm+0.214286}
-+ 82n {vcm+0.214286}  82.1n {vcm+0.071429}
-+ 102n {vcm+0.071429} 102.1n {vcm-0.071429}
-+ 122n {vcm-0.071429} 122.1n {vcm-0.214286}
-+ 142n {vcm-0.214286} 142.1n {vcm-0.357143}
-+ 162n {vcm-0.357143} 162.1n {vcm-0.5})
++ 43.5n {vcm+0.5}         43.6n {vcm+0.357143}
++ 63.5n {vcm+0.357143}    63.6n {vcm+0.214286}
++ 83.5n {vcm+0.214286}    83.6n {vcm+0.071429}
++ 103.5n {vcm+0.071429}   103.6n {vcm-0.071429}
++ 123.5n {vcm-0.071429}   123.6n {vcm-0.214286}
++ 143.5n {vcm-0.214286}   143.6n {vcm-0.357143}
++ 163.5n {vcm-0.357143}   163.6n {vcm-0.5})
 
 vdacp dacp 0 0
 vdacn dacn 0 0
@@ -33,7 +35,7 @@ vdacn dacn 0 0
 set num_threads=1
 save v(topp) v(topn) v(hold) v(sp) v(sn) v(xdut.pre)
 + v(xdut.xbsp.gate) v(xdut.xbsn.gate) v(xdut.xbsp.cbb) v(xdut.xbsn.cbb)
-tran 20p 184n
+tran 20p 184n 0 5p
 write function.raw
 .endc
 .end

@@ -8,11 +8,13 @@ from pathlib import Path
 import numpy as np
 
 from sarp import MeasurementError, feedthrough, linearity, noise, power, samples, settling, spectrum, stress
+from sarp import pedestal as pedestal_step
 from sarp.rawfile import read_raw
 
 BOLTZMANN = 1.380649e-23
 FULL_SCALE = 1.0
 GATE_OFF = 0.5
+SOURCES = ("v(sp)", "v(sn)")
 STAIRCASE = [-FULL_SCALE + 2 * FULL_SCALE * k / 7 for k in range(8)]
 
 
@@ -29,14 +31,17 @@ class Run:
     def raw(self, name, vectors, plot=None):
         return read_raw(self.folder / name, vectors, plot)
 
-    def held(self, name, period, after=0.0):
-        """Differential top-plate values read in every hold that starts after a time, as the SAR reads them."""
-        data = self.raw(name, ["v(topp)", "v(topn)", "v(hold)"])
+    def held(self, name, period, after=0.0, still=()):
+        """Differential top-plate values read in every hold that starts after a time, as the SAR reads them.
+
+        The waves named in still must not move during a read.
+        """
+        data = self.raw(name, ["v(topp)", "v(topn)", "v(hold)"] + list(still))
         kept = data["time"] >= after
         read_delay, window = 0.2 * period, 0.05 * period
         return samples.held_samples(
             data["time"][kept], (data["v(topp)"] - data["v(topn)"])[kept], data["v(hold)"][kept],
-            self.vdd / 2, read_delay, window)
+            self.vdd / 2, read_delay, window, still=[data[name][kept] for name in still])
 
 
 def _environment_number(name):
@@ -63,7 +68,7 @@ def _print(name, value, digits=6):
 
 
 def function(run):
-    held = _count(run.held("function.raw", 20e-9), 9, "function")
+    held = _count(run.held("function.raw", 20e-9, still=SOURCES), 9, "function")
     fit = linearity.line_fit(STAIRCASE, held[1:])
     _print("error_uv", abs(fit.worst_residual) * 1e6)
     _print("gain", fit.gain)
@@ -128,13 +133,20 @@ def vgs(run):
 
 
 def settling_figures(run):
-    held = _count(run.held("settling.raw", 20e-9), 11, "settling")
+    held = _count(run.held("settling.raw", 20e-9, still=SOURCES), 11, "settling")
     gain = (held[6] - held[2]) / (2 * FULL_SCALE)
     rising = settling.settling_error(held, 3, 6) / gain * 1e6
     falling = settling.settling_error(held, 7, 10) / gain * 1e6
     _print("error_uv", max(abs(rising), abs(falling)))
     _print("rising_uv", rising)
     _print("falling_uv", falling)
+
+    names = ["v(topp)", "v(topn)", "v(botp)", "v(botn)", "v(sp)", "v(sn)", "v(xdut.smp)"]
+    data = run.raw("settling.raw", names)
+    instants = _count(samples.edges(data["time"], data["v(xdut.smp)"], run.vdd / 2, rising=False),
+                      11, "settling sampling edges")
+    track = settling.track_error(data["time"], *(data[name] for name in names[:6]), instants)
+    _print("track_error_uv", 1e6 * np.abs(track[[3, 7]]).max())
 
 
 def stress_figures(run):
@@ -143,7 +155,7 @@ def stress_figures(run):
     if not devices:
         raise MeasurementError("no device of the front end found in the netlist")
     node_names = stress.nodes(devices)
-    data = run.raw("stress.raw", node_names + ["topp", "topn", "hold"])
+    data = run.raw("stress.raw", node_names + ["topp", "topn", "hold", "xdut.rst"])
     voltages = {name: data[name] for name in node_names}
     voltages["time"] = data["time"]
     result = stress.margins(devices, voltages, run.vdd)
@@ -154,9 +166,16 @@ def stress_figures(run):
             print(f"{label} worst: {entry.device.name} {entry.pair} {entry.largest:.4f} V "
                   f"at {entry.time * 1e9:.2f} ns")
 
+    # The strong reset switch is on while rst is high, and only then does a top
+    # plate above VDD reach its gate-drain rating. Later in track and after smp
+    # falls the plate follows the input and stresses no device.
     time, top = data["time"], np.maximum(data["topp"], data["topn"])
     powered = time > 210e-9
-    _print("top_over_mv", 1e3 * (top[powered].max() - run.vdd))
+    reset = powered & (data["xdut.rst"] > run.vdd / 2)
+    if not reset.any():
+        raise MeasurementError("rst never rises after the supply ramp")
+    _print("top_over_mv", 1e3 * (top[reset].max() - run.vdd))
+    _print("top_track_over_mv", 1e3 * (top[powered].max() - run.vdd))
     held = powered & (data["hold"] > run.vdd / 2)
     if not held.any():
         raise MeasurementError("no hold phase after the supply ramp")
@@ -185,21 +204,28 @@ def noise_figures(run):
 
 
 def pedestal(run):
-    data = run.raw("pedestal.raw", ["v(topp)", "v(topn)", "v(xdut.smp)", "v(xdut.trk)"])
+    names = [f"v({plate}{side})" for side in "pn" for plate in ("top", "bot")]
+    data = run.raw("pedestal.raw", names + ["v(xdut.smp)", "v(xdut.trk)", "v(hold)"])
     time = data["time"]
-    smp_falls = samples.edges(time, data["v(xdut.smp)"], run.vdd / 2, rising=False)
-    trk_falls = samples.edges(time, data["v(xdut.trk)"], run.vdd / 2, rising=False)
-    _count(smp_falls, 3, "pedestal smp edges")
-    _count(trk_falls, 3, "pedestal trk edges")
+    smp_falls = _count(samples.edges(time, data["v(xdut.smp)"], run.vdd / 2, rising=False), 3,
+                       "pedestal smp edges")
+    trk_falls = _count(samples.edges(time, data["v(xdut.trk)"], run.vdd / 2, rising=False), 3,
+                       "pedestal trk edges")
     before, after = smp_falls[2] - 50e-12, trk_falls[2] - 20e-12
     if after <= smp_falls[2]:
         raise MeasurementError("trk falls before smp, the sampling lead is negative")
-    difference = data["v(topp)"] - data["v(topn)"]
-    common = (data["v(topp)"] + data["v(topn)"]) / 2
-    step = samples.sample_at(time, difference, [before, after])
-    step_common = samples.sample_at(time, common, [before, after])
-    _print("diff_uv", (step[1] - step[0]) * 1e6)
-    _print("common_mv", (step_common[1] - step_common[0]) * 1e3)
+
+    steps = {}
+    for side in "pn":
+        values = []
+        for plate in ("top", "bot"):
+            wave = data[f"v({plate}{side})"]
+            held = _count(samples.held_samples(time, wave, data["v(hold)"], run.vdd / 2, 4e-9, 1e-9), 3,
+                          "pedestal holds")
+            values.append([*samples.sample_at(time, wave, [before, after]), held[2]])
+        steps[side] = pedestal_step.held_step(*values)
+    _print("diff_uv", (steps["p"] - steps["n"]) * 1e6)
+    _print("common_mv", (steps["p"] + steps["n"]) / 2 * 1e3)
 
 
 def power_figures(run):

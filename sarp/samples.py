@@ -39,8 +39,11 @@ def sample_at(time, wave, instants):
     return np.interp(instants, time, wave)
 
 
-def held_samples(time, vdiff, hold, threshold, delay, window=None):
-    """vdiff at delay after every rising hold edge, or its mean over the window from there."""
+def held_samples(time, vdiff, hold, threshold, delay, window=None, still=(), tolerance=1e-6):
+    """vdiff at delay after every rising hold edge, or its mean over the window from there.
+
+    Each wave in still (the bench's input sources) must stay within tolerance over every read.
+    """
     time = checks.time_base(time)
     vdiff = checks.matching(time, vdiff, "vdiff")
     hold = checks.matching(time, hold, "hold")
@@ -69,6 +72,17 @@ def held_samples(time, vdiff, hold, threshold, delay, window=None):
             raise MeasurementError(
                 f"hold rising at {rise:.6g} s: {where} at {end:.6g} s, "
                 f"before the read at {start:.6g} s + {span:.6g} s")
+
+    for wave in still:
+        wave = checks.matching(time, wave, "still wave")
+        for start in starts:
+            inside = (time >= start) & (time <= start + span)
+            ends = np.interp([start, start + span], time, wave)
+            values = np.concatenate((ends, wave[inside]))
+            if values.max() - values.min() > tolerance:
+                raise MeasurementError(
+                    f"an input moves by {values.max() - values.min():.3g} V during the read "
+                    f"at {start:.6g} s, so the held value is not settled")
 
     if window is None:
         return np.interp(starts, time, vdiff)

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from sarp import MeasurementError, checks
+from sarp import MeasurementError, checks, samples
 
 STEADY_TAIL = 3
 
@@ -14,6 +14,20 @@ def settling_error(values, step_index, reference_index):
         if int(checks.number(index, name)) != index or not -values.size <= index < values.size:
             raise MeasurementError(f"{name} {index} is outside the {values.size} values")
     return float(values[int(step_index)] - values[int(reference_index)])
+
+
+def track_error(time, topp, topn, botp, botn, sourcep, sourcen, instants):
+    """Differential charge across the sampling capacitors at each instant, less its ideal value, in volts.
+
+    Settled, each top plate sits at VDD and each bottom plate at its source, so
+    (topp - botp) - (topn - botn) equals sourcen - sourcep.
+    """
+    time = checks.time_base(time)
+    waves = [checks.matching(time, wave, name) for wave, name in
+             ((topp, "topp"), (topn, "topn"), (botp, "botp"), (botn, "botn"),
+              (sourcep, "sourcep"), (sourcen, "sourcen"))]
+    topp, topn, botp, botn, sourcep, sourcen = (samples.sample_at(time, wave, instants) for wave in waves)
+    return (topp - botp) - (topn - botn) + (sourcep - sourcen)
 
 
 def startup_cycles(values, tolerance):

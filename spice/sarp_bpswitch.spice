@@ -6,29 +6,35 @@
 * returns its charge to VDD. The weak one alone sets the sampling instant,
 * so its channel charge is the only pedestal.
 
-* weak switch, about 240 ohm: its charge keeps the differential pedestal,
-* offset and 3 sigma together, within 1 mV
-xweak top drvw vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+* weak switch, thick oxide for its thermal noise (FNTO 1.0, against 1.85 for
+* the lv PMOS), about 450 ohm at typical: with it the sampled noise stays at
+* kT/C, and the top plate still settles the strong switch's charge at slow
+xweak top drvw vdd vdd sg13_hv_pmos w=20u l=0.4u ng=4
 
-* strong switch, about 35 ohm with the weak one: the surge of precharge and
-* lift stays 80 mV below the reset devices' rating at slow
+* strong switch, about 40 ohm: the surge of precharge and lift keeps the top
+* plate within 80 mV of VDD while this switch's gate is at VSS
 xstrong top drvs vdd vdd sg13_lv_pmos w=60u l=0.13u ng=30
 
-* weak driver, three stages from smp, 40 ps edge into 17 fF
+* weak driver, three stages from smp, 40 ps edge into the 50 fF gate
 xwn1 sw1 smp vss vss sg13_lv_nmos w=0.5u l=0.13u
 xwp1 sw1 smp vdd vdd sg13_lv_pmos w=1u l=0.13u
-xwn2 sw2 sw1 vss vss sg13_lv_nmos w=1u l=0.13u
-xwp2 sw2 sw1 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xwn3 drvw sw2 vss vss sg13_lv_nmos w=2u l=0.13u
-xwp3 drvw sw2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xwn2 sw2 sw1 vss vss sg13_lv_nmos w=1.5u l=0.13u
+xwp2 sw2 sw1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
+xwn3 drvw sw2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xwp3 drvw sw2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 
 * strong driver, three stages from rst into about 100 fF
+* The last NMOS is small on purpose. Its slow edge (about 250 ps at slow_cold)
+* lets the weak switch refill the top plate while the strong switch's gate
+* couples into it before the channel forms. A fast edge pulls the top plate,
+* and with it the bottom plate that floats before precharge, about 0.1 V
+* below VSS.
 xsn1 ss1 rst vss vss sg13_lv_nmos w=0.5u l=0.13u
 xsp1 ss1 rst vdd vdd sg13_lv_pmos w=1u l=0.13u
-xsn2 ss2 ss1 vss vss sg13_lv_nmos w=2u l=0.13u
-xsp2 ss2 ss1 vdd vdd sg13_lv_pmos w=4u l=0.13u
-xsn3 drvs ss2 vss vss sg13_lv_nmos w=6u l=0.13u ng=3
-xsp3 drvs ss2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
+xsn2 ss2 ss1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xsp2 ss2 ss1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xsn3 drvs ss2 vss vss sg13_lv_nmos w=1u l=0.13u
+xsp3 drvs ss2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * wire loads, gate lines along the switch rows
 cwdw drvw vss 2f

@@ -78,3 +78,29 @@ def test_main_fails_on_missing_raw(monkeypatch, tmp_path, capsys):
 
 def test_main_rejects_unknown_bench():
     assert post.main(["nokit"]) == 2
+
+
+class SteppedRun(post.Run):
+    """A run whose held reads see a source that steps at a chosen time in each period."""
+
+    def __init__(self, step_at):
+        self.vdd = 1.2
+        self.step_at = step_at
+
+    def raw(self, name, vectors, plot=None):
+        time = np.linspace(0.0, 224e-9, 224001)
+        phase = np.mod(time, 20e-9)
+        hold = 1.2 * (((phase > 16.2e-9) | (phase < 5e-9)) & (time > 10e-9))
+        source = 0.1 * np.floor((time - self.step_at) / 20e-9)
+        data = {"time": time, "v(hold)": hold.astype(float), "v(sp)": 0.6 + source, "v(sn)": 0.6 - source}
+        data["v(topp)"] = 1.2 - data["v(sp)"]
+        data["v(topn)"] = 1.2 - data["v(sn)"]
+        return {vector: data[vector] for vector in ["time"] + list(vectors)}
+
+
+def test_held_read_fails_when_the_input_steps_in_it():
+    # reads run 4 to 5 ns after hold rises at 16.2 ns, so 20.2 to 21.2 ns
+    with pytest.raises(MeasurementError, match="moves"):
+        SteppedRun(step_at=0.5e-9).held("settling.raw", 20e-9, still=post.SOURCES)
+    held = SteppedRun(step_at=3.5e-9).held("settling.raw", 20e-9, still=post.SOURCES)
+    assert held.size == 11

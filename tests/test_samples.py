@@ -129,3 +129,35 @@ def test_held_without_hold_edge_raises():
     time = np.linspace(0.0, 1e-7, 101)
     with pytest.raises(MeasurementError, match="never rises"):
         held_samples(time, time, np.zeros(101), 0.6, delay=1e-9)
+
+
+def step_input(time, at, edge=100e-12):
+    """0.5 V until at, then 1.5 V after a linear edge."""
+    return 0.5 + np.clip((time - at) / edge, 0.0, 1.0)
+
+
+@pytest.mark.parametrize("step", [2e-9, 17e-9, 24.5e-9])
+def test_held_input_still_outside_the_reads(step):
+    # Reads run from 14.1 to 15.1 ns of each period
+    time = np.linspace(0.0, 2 * PERIOD, 40001)
+    hold = clock(time, 10e-9, 19e-9)
+    held = held_samples(time, time, hold, 0.6, delay=4e-9, window=1e-9, still=[step_input(time, step)])
+    assert held.size == 2
+
+
+@pytest.mark.parametrize("step", [14.5e-9, 14.05e-9, 35.0e-9])
+def test_held_input_moving_in_a_read_fails(step):
+    time = np.linspace(0.0, 2 * PERIOD, 40001)
+    hold = clock(time, 10e-9, 19e-9)
+    still = [np.full_like(time, 0.5), step_input(time, step)]
+    with pytest.raises(MeasurementError, match="moves"):
+        held_samples(time, time, hold, 0.6, delay=4e-9, window=1e-9, still=still)
+
+
+def test_held_input_drift_below_tolerance_passes():
+    time = np.linspace(0.0, 2 * PERIOD, 40001)
+    hold = clock(time, 10e-9, 19e-9)
+    drift = 0.5 + 0.4e-6 * time / 1e-9
+    assert held_samples(time, time, hold, 0.6, delay=4e-9, window=1e-9, still=[drift]).size == 2
+    with pytest.raises(MeasurementError, match="moves"):
+        held_samples(time, time, hold, 0.6, delay=4e-9, window=1e-9, still=[drift * 10])

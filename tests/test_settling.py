@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from sarp import MeasurementError
-from sarp.settling import settling_error, startup_cycles
+from sarp.settling import settling_error, startup_cycles, track_error
 
 
 def test_settling_error_is_signed():
@@ -53,3 +53,27 @@ def test_startup_unsteady_tail_raises():
 def test_startup_undecidable_raises(values, tolerance):
     with pytest.raises(MeasurementError):
         startup_cycles(values, tolerance)
+
+
+def test_track_error_known_answer():
+    time = np.linspace(0.0, 10e-9, 101)
+    one = np.ones_like(time)
+    # settled: top plates at VDD, bottom plates at their sources
+    error = track_error(time, 1.2 * one, 1.2 * one, 0.9 * one, 0.3 * one, 0.9 * one, 0.3 * one, [5e-9])
+    assert error == pytest.approx([0.0], abs=1e-12)
+
+    # top P 100 uV high, bottom P 40 uV short of its source, bottom N 10 uV past its source
+    error = track_error(time, (1.2 + 1e-4) * one, 1.2 * one, (0.9 - 4e-5) * one, (0.3 + 1e-5) * one,
+                        0.9 * one, 0.3 * one, [5e-9])
+    assert error == pytest.approx([1e-4 + 4e-5 + 1e-5], abs=1e-12)
+
+    # swapped sides give the opposite sign
+    error = track_error(time, 1.2 * one, (1.2 + 1e-4) * one, 0.3 * one, 0.9 * one, 0.3 * one, 0.9 * one, [5e-9])
+    assert error == pytest.approx([-1e-4], abs=1e-12)
+
+
+def test_track_error_rejects_short_wave():
+    time = np.linspace(0.0, 10e-9, 101)
+    with pytest.raises(MeasurementError):
+        track_error(time, np.ones(100), np.ones(101), np.ones(101), np.ones(101), np.ones(101),
+                    np.ones(101), [5e-9])

@@ -11,11 +11,23 @@ kit's lv PMOS model sets FNTO = 1.85, which scales its channel thermal noise by
 most of the sampling loop's resistance, so the loop's noise is about 1.6 times
 kT/C in power.
 
-Not fixed yet. A wider weak switch moves its share only a little and costs
-pedestal, and a linear resistor in the loop costs settling. The row stays in
-signoff/pending with its figure while the corners are worked.
+The bench was also in the wrong state. It held the phases in precharge, where
+the main gate sits at VDD rather than VDD+Vin, so the main switch showed about
+1.3 kohm at slow instead of the 40 ohm it has at the sampling instant. The
+bench now freezes the state just before smp falls: track on, the strong reset
+switch off and the weak one on, and each main gate pinned at the level that a
+transient of the whole front end reaches at that input. In that state the weak
+PMOS carries about 80 % of the loop's resistance, and the 8 um lv switch gave
+140.3 uV at fast.
 
-Figures so far, each from the noise bench on the schematic: a single 30 um reset
+Fix: the weak switch is a thick-oxide PMOS (FNTO 1.0) of 20 um by 0.4 um. Its
+resistance (about 450 ohm at typical) no longer adds excess noise, and its
+charge sets the pedestal no worse than the thin one did. The sampled noise is
+then within 1.5 % of kT/(Cs+Ctop): 103.5 uV at typical, 98.7 uV at slow and
+108.9 uV at fast, all at 125 C (``signoff sim signoff/sarp.toml noise
+--corner fast``, schematic). 30 um gave 109.0 uV at fast.
+
+Figures of the first bench, each on the schematic and in the precharge state: a single 30 um reset
 switch gave 113.8 uV at typical; the strong and weak pair with a 12 um weak
 switch 120.8 uV at typical and 129.9 uV at fast; with an 8 um weak switch
 124.2 uV and 133.4 uV. The figure follows the PMOS's share of the loop, as the
