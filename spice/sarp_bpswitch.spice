@@ -6,16 +6,20 @@
 * returns its charge to VDD. The weak one alone sets the sampling instant,
 * so its channel charge is the only pedestal.
 
-* weak switch, thick oxide for its thermal noise (FNTO 1.0, against 1.85 for
-* the lv PMOS), about 450 ohm at typical: with it the sampled noise stays at
-* kT/C, and the top plate still settles the strong switch's charge at slow
-xweak top drvw vdd vdd sg13_hv_pmos w=20u l=0.4u ng=4
+* weak switch, 16 um lv PMOS behind a 500 ohm poly resistor
+* The kit's lv PMOS makes 1.85 times the thermal noise of its resistance
+* (FNTO), so it is kept to about 90 ohm of the loop and the linear resistor
+* sets the loop's resistance at the sampling instant. A thick-oxide switch
+* alone was quiet but, with little overdrive at slow_cold, so nonlinear that
+* SFDR fell to 51 dB there.
+xrw top topw vss rppd w=1u l=1.65u                           ; 500 ohm
+xweak topw drvw vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
 
 * strong switch, about 40 ohm: the surge of precharge and lift keeps the top
 * plate within 80 mV of VDD while this switch's gate is at VSS
 xstrong top drvs vdd vdd sg13_lv_pmos w=60u l=0.13u ng=30
 
-* weak driver, three stages from smp, 40 ps edge into the 50 fF gate
+* weak driver, three stages from smp, 40 ps edge into the 45 fF gate
 xwn1 sw1 smp vss vss sg13_lv_nmos w=0.5u l=0.13u
 xwp1 sw1 smp vdd vdd sg13_lv_pmos w=1u l=0.13u
 xwn2 sw2 sw1 vss vss sg13_lv_nmos w=1.5u l=0.13u

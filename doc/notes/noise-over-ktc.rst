@@ -20,15 +20,19 @@ transient of the whole front end reaches at that input. In that state the weak
 PMOS carries about 80 % of the loop's resistance, and the 8 um lv switch gave
 140.3 uV at fast.
 
-Fix: the weak switch is a thick-oxide PMOS (FNTO 1.0) of 20 um by 0.4 um. Its
-resistance (about 450 ohm at typical) no longer adds excess noise, and its
-charge sets the pedestal no worse than the thin one did. The sampled noise is
-then within 1.5 % of kT/(Cs+Ctop): 103.5 uV at typical, 98.7 uV at slow and
-108.9 uV at fast, all at 125 C (``signoff sim signoff/sarp.toml noise
---corner fast``, schematic). 30 um gave 109.0 uV at fast.
+Fix: the weak path is a 16 um lv PMOS behind a 500 ohm rppd resistor. The
+resistor now carries most of the loop's resistance at the sampling instant
+and makes only 4kTR, while the PMOS keeps about 90 ohm. The bench gives 116.1
+uV at fast and 108.0 uV at slow, both at 125 C, against kT/(Cs+Ctop) of 107.5
+and 97.8 uV (``signoff sim signoff/sarp.toml noise --corner fast``,
+schematic).
 
-Figures of the first bench, each on the schematic and in the precharge state: a single 30 um reset
-switch gave 113.8 uV at typical; the strong and weak pair with a 12 um weak
+A thick-oxide weak switch (FNTO 1.0) of 20 um by 0.4 um brought the noise to
+108.9 uV at fast, but it failed SFDR at slow_cold (note "Thick-oxide weak
+switch nonlinear at slow_cold").
+
+Figures of the first bench, each on the schematic and in the precharge state:
+a single 30 um reset switch gave 113.8 uV at typical; the strong and weak pair with a 12 um weak
 switch 120.8 uV at typical and 129.9 uV at fast; with an 8 um weak switch
 124.2 uV and 133.4 uV. The figure follows the PMOS's share of the loop, as the
 model's FNTO predicts.
