@@ -12,15 +12,15 @@ xpa m a vdd vdd sg13_lv_pmos w={wp} l=0.13u
 xpb y b m vdd sg13_lv_pmos w={wp} l=0.13u
 .ends sarp_phasegen_nor2
 
+* Input a must be the one that falls last. When b falls first, m stays tied
+* to y through the upper device and rises with it. The other order leaves m
+* floating about 0.1 V below VSS for half a period, from the channel charge
+* that the lower device dumps as it turns off.
 .subckt sarp_phasegen_nand2 a b y vdd vss wn=0.6u wp=0.6u
 xna y a m vss sg13_lv_nmos w={wn} l=0.13u
 xnb m b vss vss sg13_lv_nmos w={wn} l=0.13u
 xpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
 xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u
-* The stack node floats once the lower device is off, and the device that
-* turns off last dumps its channel charge on it; the capacitor keeps that
-* dip within the devices' rating.
-xc vdd m vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 .ends sarp_phasegen_nand2
 
 * Always-on pass gate. It stands in for the first inverter of the two-inverter
@@ -37,23 +37,27 @@ xp y vss a vdd sg13_lv_pmos w={wp} l=0.13u
 * The PMOS capacitor on m soaks up the channel charge that the long NMOS
 * dumps on m when it turns off. Without it m dips 0.35 V below VSS and the
 * stage's own devices see more than VDD+0.1 V.
-.subckt sarp_phasegen_delay a y vdd vss nlen=0.6u plen=0.13u
+.subckt sarp_phasegen_delay a y vdd vss nlen=0.6u plen=0.13u wn=0.15u wp=0.3u
 xn1 m a vss vss sg13_lv_nmos w=0.15u l={nlen}
 xp1 m a vdd vdd sg13_lv_pmos w=0.15u l={plen}
 xc vdd m vdd vdd sg13_lv_pmos w=0.5u l=0.8u
-xn2 y m vss vss sg13_lv_nmos w=0.15u l=0.13u
-xp2 y m vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xn2 y m vss vss sg13_lv_nmos w={wn} l=0.13u
+xp2 y m vdd vdd sg13_lv_pmos w={wp} l=0.13u
 * wire to the next stage, 6 um
 cy y vss 1f
 .ends sarp_phasegen_delay
 
-* Non-inverting stage that delays a falling input, about 200 ps with a long
+* Non-inverting stage that delays a falling input, about 190 ps with a long
 * PMOS. The long device turns off on a rising input and pushes m above VDD,
 * which the NMOS capacitor holds to a few tens of mV.
 .subckt sarp_phasegen_fdelay a y vdd vss
 xn1 m a vss vss sg13_lv_nmos w=0.15u l=0.13u
-xp1 m a vdd vdd sg13_lv_pmos w=0.15u l=0.35u
-xn2 y m vss vss sg13_lv_nmos w=0.15u l=0.13u
+* 0.22 um sets trk low to hld high (130 ps at fast, at least 100 ps)
+xp1 m a vdd vdd sg13_lv_pmos w=0.15u l=0.22u
+* y gates the lower PMOS of xh, whose channel falls with h at each clock
+* rise and pulls y down. The NMOS is 0.6 um to hold y near VSS (at 0.15 um it
+* reached -107 mV at fast).
+xn2 y m vss vss sg13_lv_nmos w=0.6u l=0.13u
 xp2 y m vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xc vss m vss vss sg13_lv_nmos w=0.3u l=0.3u
 cy y vss 1f
@@ -75,12 +79,13 @@ xsmp ckb smp vdd vss sarp_phasegen_inv wn=1.2u wp=2.3u ng=2
 * It falls together with smp, and trk follows three gates later, which is the
 * sampling lead. h is the hold phase and rises only once s has been low for
 * the sfb stage.
-* xs lifts s (about 15 fF) in 75 ps. Its pull-down is kept weak because it
-* is part of the sampling lead.
-xs ckb hld s vdd vss sarp_phasegen_nor2 wn=0.4u wp=2u
+* xs lifts s (about 15 fF) in 75 ps. Its pull-down is part of the sampling
+* lead and of the hold window, and 0.5 um splits the two: lead 180 ps at fast
+* (at least 150 ps) and hold 8.6 ns at slow.
+xs ckb hld s vdd vss sarp_phasegen_nor2 wn=0.5u wp=2u
 * xh drives h, about 13 fF, for fast edges on the hld pair
 xh ck sfb h vdd vss sarp_phasegen_nor2 wn=0.6u wp=2u
-* trk low to hld high, 200 ps on the falling edge of s
+* trk low to hld high, on the falling edge of s
 xsfb s sfb vdd vss sarp_phasegen_fdelay
 
 * precharge width, six stages
@@ -94,7 +99,10 @@ xw6 w5 wend vdd vss sarp_phasegen_delay
 xwinv wend wendb vdd vss sarp_phasegen_inv
 
 * pre low to trk high, 250 ps stage less the wendb inverter
-xtd wend td vdd vss sarp_phasegen_delay
+* td is the upper input of xtrkg, whose channel rises with ntrk when s falls
+* and kicks td above VDD. The stronger output keeps the kick near 50 mV at
+* fast.
+xtd wend td vdd vss sarp_phasegen_delay wn=0.45u wp=0.9u
 
 * strong top-plate reset, released ten stages (about 2.1 ns) after trk rises
 * so that precharge and lift are over and the weak switch still has several
@@ -113,7 +121,7 @@ xrinv rend rendb vdd vss sarp_phasegen_inv
 
 * phase gates, each driving about 10 fF of predriver, pass gate and driver
 xpreg s wendb npre vdd vss sarp_phasegen_nand2 wn=1u wp=1u
-xtrkg s td ntrk vdd vss sarp_phasegen_nand2 wn=1u wp=1u
+xtrkg td s ntrk vdd vss sarp_phasegen_nand2 wn=1u wp=1u
 xrstg s rendb nrst vdd vss sarp_phasegen_nand2 wn=1u wp=1u
 
 * precharge drivers, 70 ps edges into 20 fF (pre) and 35 fF (pre_b)
@@ -139,15 +147,21 @@ xhld2 hld1 hld vdd vss sarp_phasegen_inv wn=2u wp=3.8u ng=2
 xhldp h hldp vdd vss sarp_phasegen_pass
 xhldb hldp hld_b vdd vss sarp_phasegen_inv wn=1u wp=1.9u ng=2
 
-* hld high to hold high, two stages of about 210 ps, so that hold rises
-* only after both main gates are below threshold
-* Add or remove stages to move it in steps of that size.
+* hld high to hold high, two stages, so that hold rises only after both main
+* gates are below threshold
+* The hold gap binds at fast. A shorter trk to hld also delays the gates' fall
+* after hld, so xhd2 has a longer NMOS to keep the gap near 120 ps. Each
+* 0.05 um moves it about 8 ps at fast and 20 ps at slow. xhd1 keeps 0.6 um
+* because hld's sharp edges already put the largest charge dump of the chain
+* on its inner node.
 xhd1 hld hd1 vdd vss sarp_phasegen_delay
-xhd2 hd1 hd vdd vss sarp_phasegen_delay
+* hd is the upper input of xholdg, kicked up as nhold rises, so its stage
+* has the stronger output, as xtd has
+xhd2 hd1 hd vdd vss sarp_phasegen_delay nlen=0.85u wn=0.45u wp=0.9u
 
 * hold output, 70 ps edges into 55 fF
 * hold falls straight from h, so it drops with hld.
-xholdg h hd nhold vdd vss sarp_phasegen_nand2 wn=1u wp=1u
+xholdg hd h nhold vdd vss sarp_phasegen_nand2 wn=1u wp=1u
 xhold nhold hold vdd vss sarp_phasegen_inv wn=2.6u wp=5u ng=2
 
 * wire estimates
