@@ -17,7 +17,10 @@ vdacp dacp 0 0
 vdacn dacn 0 0
 .include benches/fixture.spice
 
-.options method=gear reltol=1e-4 rshunt=1e12 klu
+* Edge kicks last 20 to 30 ps. At reltol 1e-4 and the default trtol the time
+* step steps over their peaks and reads them up to 8 mV low, so both are
+* tightened here (within 0.1 mV of a 1 ps run).
+.options method=gear reltol=1e-6 trtol=1 rshunt=1e12 klu
 .control
 set num_threads=1
 save all
