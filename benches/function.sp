@@ -1,8 +1,7 @@
 Sarp function: held samples of a full-scale staircase
 * eight differential levels from -1.0 to +1.0 V in steps of 2/7 V, one a
 * period after a warm-up sample, each change made in hold 1.5 ns before the
-* clock rises, after every read. The 5 ps step limit resolves the phase edges
-* that hold_margin_ps is read from.
+* clock rises, after every read
 
 .param vcm={vdd/2}
 vdd vdd 0 {vdd}
@@ -30,12 +29,14 @@ vdacp dacp 0 0
 vdacn dacn 0 0
 .include benches/fixture.spice
 
-.options method=gear reltol=1e-4 rshunt=1e12 klu
+* reltol and trtol as in the stress bench, so that the time step resolves the
+* edges that hold_margin_ps is read from
+.options method=gear reltol=1e-6 trtol=1 rshunt=1e12 klu
 .control
 set num_threads=1
 save v(topp) v(topn) v(hold) v(sp) v(sn) v(xdut.pre)
 + v(xdut.xbsp.gate) v(xdut.xbsn.gate) v(xdut.xbsp.cbb) v(xdut.xbsn.cbb)
-tran 20p 184n 0 5p
+tran 20p 184n
 write function.raw
 .endc
 .end

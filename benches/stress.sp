@@ -1,8 +1,7 @@
 Sarp stress: device voltages over power-up, a sine, both rails and steps
 * 0 to 200 ns supply ramp with the clock running and the inputs at half the
 * supply; three periods of a full-scale sine near Nyquist; inp at VSS and inn
-* at VDD, then swapped, then swapped back, each change made in hold. The
-* 5 ps step limit resolves the gate kicks of 20 to 30 ps at every edge.
+* at VDD, then swapped, then swapped back, each change made in hold
 
 .param vcm={vdd/2}
 vdd vdd 0 pwl(0 0 200n {vdd})
@@ -25,7 +24,7 @@ vdacn dacn 0 0
 .control
 set num_threads=1
 save all
-tran 20p 505n 0 5p uic
+tran 20p 505n uic
 write stress.raw
 .endc
 .end
