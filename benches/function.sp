@@ -29,9 +29,9 @@ vdacp dacp 0 0
 vdacn dacn 0 0
 .include benches/fixture.spice
 
-* reltol and trtol as in the stress bench, so that the time step resolves the
-* edges that hold_margin_ps is read from
-.options method=gear reltol=1e-6 trtol=1 rshunt=1e12 klu
+* trtol 1 makes the time step resolve the edges that hold_margin_ps is read
+* from. reltol stays at 1e-4, where the operating point converges at fast.
+.options method=gear reltol=1e-4 trtol=1 rshunt=1e12 klu
 .control
 set num_threads=1
 save v(topp) v(topn) v(hold) v(sp) v(sn) v(xdut.pre)

@@ -144,3 +144,83 @@ Second review
      - The strong reset switch of finding 6 takes the surge at any slew, so the
        ramp no longer has a slew budget.
      - ``top_over``, ``lv_stress``
+
+Review of the first circuit
+---------------------------
+
+The landed first circuit was read as netlists and waveforms and rerun at every
+corner. Findings 11 to 14 came from that review. Findings 15 to 17 were found
+while repairing them and are kept here with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The settling figure (193 uV at slow) was the kick of the next input
+       step, which fell inside the read of the held value. The function bench
+       stepped at the same instants.
+     - serious
+     - Both benches step 1.5 ns before the clock's rising edge, after every
+       read at every corner. The posts fail when a source moves during a
+       read, and settling is taken against a sample three periods after each
+       step, in both directions. The end-of-track error of the sampled charge
+       is printed beside it.
+     - ``settling``, ``function``; ``test_held_read_fails_when_the_input_steps_in_it``
+       and the ``still`` tests of the held reads
+   * - 12
+     - The noise bench held the precharge state (main gate at VDD). At the
+       sampling instant the weak lv PMOS carried about 80 % of the loop and,
+       with its FNTO of 1.85, the noise was 140 uV at fast, 125 C.
+     - serious
+     - The bench freezes the state just before smp falls, with each main gate
+       pinned at its level from a transient of the whole front end. The weak
+       path is a 16 um lv PMOS behind a 500 ohm rppd resistor. A thick-oxide
+       weak switch was tried first and failed SFDR at slow_cold (51 dB).
+     - ``noise`` at 125 C, ``pedestal``, ``sfdr`` at slow_cold
+   * - 13
+     - lv_stress missed in the phase generator (sfb, the NAND stack nodes of
+       xholdg and xtrkg) and in the weak-switch driver, and the bench's time
+       step read edge peaks up to 8 mV low.
+     - serious
+     - sfb's holding NMOS is 0.6 um, each NAND has its later-falling input on
+       the upper device, and the stress and function benches run at reltol
+       1e-6 and trtol 1, within 0.1 mV of a 1 ps run. The design note keeps
+       the command of the accuracy run.
+     - ``lv_stress`` at every corner
+   * - 14
+     - top_over (92 mV at slow) and phase_hold (8.45 ns at slow) missed.
+     - moderate
+     - top_over read the whole record, where after smp falls the floating top
+       plate follows the input and stresses nothing. It is now read while rst
+       holds the strong switch on, as its budget meant. The phase generator
+       gained 150 ps of hold window at slow from edges that had slack at fast.
+     - ``top_over``, ``phase_hold``
+   * - 15
+     - The pedestal bench read the top plates while the bottom plates still
+       settled from the weak switch's kick, which gave a mean of about
+       +350 uV that the SAR never sees.
+     - moderate
+     - The step is taken as the SAR reads it: top - g bottom on each side, with
+       g measured between the sampling edge and the read in hold.
+     - ``pedestal``; ``tests/test_pedestal.py``
+   * - 16
+     - With a higher-resistance weak path, the strong switch's gate edge pulled
+       the top plate, and the bottom plate floating before precharge, 107 mV
+       below VSS at slow_cold (main switch at VDD + 0.11 V).
+     - serious
+     - The strong driver's last NMOS is 1 um, so the gate falls in about
+       250 ps and the weak path refills the top plate meanwhile.
+     - ``lv_stress`` at slow_cold
+   * - 17
+     - The lift node floats for about 100 ps at the clock's rising edge,
+       between xlifth off and xliftp on, and rose 76 mV above VDD at fast.
+     - moderate
+     - A 60 fF NMOS capacitor from the lift node to CB's bottom, which is held
+       at VSS there.
+     - ``lv_stress`` at fast
