@@ -2,7 +2,7 @@ PYTHON := python3
 TABLES_BUILD := build/tables
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff benches tables clean-tables rules
+.PHONY: check test signoff benches tables clean-tables rules crossings
 
 # Tests, then the sign-off of every configuration
 check: test signoff
@@ -20,6 +20,11 @@ signoff: benches
 # Our own LU.b and wide-line spacing checks on the drawn pair
 rules:
 	$(PYTHON) layout/rules.py build/gds/sarp_pair.gds --cell sarp_pair
+
+# The shortest bench of each block at the crossings of the specification's
+# ranges, once, outside CI
+crossings: benches
+	signoff run crossings/sarp_crossings.toml
 
 # Decks that a script writes
 benches: benches/cdac.sp
