@@ -2,7 +2,7 @@ PYTHON := python3
 TABLES_BUILD := build/tables
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff benches tables clean-tables
+.PHONY: check test signoff benches layout layout-plot tables clean-tables
 
 # Tests, then the sign-off of every configuration
 check: test signoff
@@ -11,7 +11,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Each run must end in SIGNOFF PASS or SIGNOFF OPEN; anything else stops make
-signoff: benches
+signoff: benches layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -22,6 +22,13 @@ benches: benches/cdac.sp
 
 benches/cdac.sp: benches/make_cdac.py
 	$(PYTHON) benches/make_cdac.py
+
+# The drawn pair from its script and the kit's PCells, and its picture in doc/plots
+layout:
+	$(PYTHON) layout/sarp_pair.py --output build/gds/sarp_pair.gds
+
+layout-plot: layout
+	$(PYTHON) layout/plot_pair.py --gds build/gds/sarp_pair.gds --output doc/plots/sarp_pair.png
 
 # Sizing tables and their plots from the kit models
 tables:

@@ -32,7 +32,10 @@ vdacn dacn 0 0
 .control
 set num_threads=1
 save v(topp) v(topn) v(hold) v(sp) v(sn) v(xdut.pre)
-+ v(xdut.xbsp.gate) v(xdut.xbsn.gate) v(xdut.xbsp.cbb) v(xdut.xbsn.cbb)
++ v(xdut.xpair.xbsp.gate) v(xdut.xpair.xbsn.gate) v(xdut.xpair.xbsp.cbb) v(xdut.xpair.xbsn.cbb)
+* The same nets in the extracted pair, which signoff does not rename below the
+* deck's own instances. ngspice skips whichever pair of names is absent.
+save v(xdut.xpair.xbsp_gate) v(xdut.xpair.xbsn_gate) v(xdut.xpair.xbsp_cbb) v(xdut.xpair.xbsn_cbb)
 tran 20p 184n
 write function.raw
 .endc

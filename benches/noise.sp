@@ -22,13 +22,10 @@ vsmp smp 0 {vdd}
 vrst rst 0 0
 vhold hold 0 0
 
-* both sides with the wire loads of sarp_frontend
-xbsp vdd 0 inp botp pre pre_b trk trk_b hld_b sarp_bootstrap
+* both sides with the wire loads that sarp_frontend gives outside the pair
+xpair vdd 0 inp inn botp botn topp topn pre pre_b trk trk_b hld_b smp rst sarp_pair
 xcsp topp botp sarp_caparray
-xrsp vdd 0 topp smp rst sarp_bpswitch
-xbsn vdd 0 inn botn pre pre_b trk trk_b hld_b sarp_bootstrap
 xcsn topn botn sarp_caparray
-xrsn vdd 0 topn smp rst sarp_bpswitch
 cwbp botp 0 10f
 cwbn botn 0 10f
 cwtp topp 0 4f
@@ -49,7 +46,9 @@ xcdacnp botn hold_b 0 vaux sg13_lv_pmos w=16u l=0.13u ng=8
 * differential voltage across the sampling capacitors
 bcap ncap 0 v = (v(topp)-v(botp))-(v(topn)-v(botn))
 
-* a copy of one top plate as it is held, to measure Cs+Ctop at 1 MHz
+* a copy of one top plate as it is held, to measure Cs+Ctop at 1 MHz, with
+* the reset switches of the schematic
+.include spice/sarp_bpswitch.spice
 vctest ctest 0 dc {vcm} ac 1
 xcstest ctest 0 sarp_caparray
 xrstest vdd 0 ctest 0 0 sarp_bpswitch
@@ -60,7 +59,7 @@ cwtest ctest 0 7f
 .control
 set num_threads=1
 op
-let vgs_op = v(xbsp.gate) - v(inp)
+let vgs_op = v(xpair.xbsp.gate) - v(inp)
 echo "vgs_op = $&vgs_op"
 ac dec 20 1k 1T
 write noise_ac.raw v(ncap) i(vctest)

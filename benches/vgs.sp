@@ -16,7 +16,10 @@ vdacn dacn 0 0
 .options method=gear reltol=1e-4 rshunt=1e12 klu
 .control
 set num_threads=1
-save v(inp) v(inn) v(botp) v(botn) v(xdut.xbsp.gate) v(xdut.xbsn.gate) v(xdut.smp)
+save v(inp) v(inn) v(botp) v(botn) v(xdut.xpair.xbsp.gate) v(xdut.xpair.xbsn.gate) v(xdut.smp)
+* The gates in the extracted pair, which signoff does not rename below the
+* deck's own instances. ngspice skips whichever pair of names is absent.
+save v(xdut.xpair.xbsp_gate) v(xdut.xpair.xbsn_gate)
 tran 20p 1322n
 write vgs.raw
 .endc

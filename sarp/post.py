@@ -69,16 +69,16 @@ def function(run):
     _print("gain", fit.gain)
     _print("offset_mv", fit.offset * 1e3)
 
-    names = ["v(hold)", "v(xdut.pre)"] + [f"v(xdut.xbs{side}.{node})" for side in "pn" for node in ("gate", "cbb")]
+    names = ["v(hold)", "v(xdut.pre)"] + [f"v(xdut.xpair.xbs{side}.{node})" for side in "pn" for node in ("gate", "cbb")]
     data = run.raw("function.raw", names)
     _print("hold_margin_ps", hold_margin(
-        data["time"], data["v(hold)"], np.maximum(data["v(xdut.xbsp.gate)"], data["v(xdut.xbsn.gate)"]),
+        data["time"], data["v(hold)"], np.maximum(data["v(xdut.xpair.xbsp.gate)"], data["v(xdut.xpair.xbsn.gate)"]),
         run.vdd) * 1e12)
 
     precharge = data["v(xdut.pre)"] > run.vdd / 2
     if not precharge.any():
         raise MeasurementError("pre never rises")
-    bottom = np.maximum(data["v(xdut.xbsp.cbb)"], data["v(xdut.xbsn.cbb)"])
+    bottom = np.maximum(data["v(xdut.xpair.xbsp.cbb)"], data["v(xdut.xpair.xbsn.cbb)"])
     _print("cbb_pre_mv", 1e3 * bottom[precharge].max())
 
 
@@ -109,22 +109,50 @@ def sfdr100(run):
 
 
 def vgs(run):
-    names = ["v(inp)", "v(inn)", "v(botp)", "v(botn)", "v(xdut.xbsp.gate)", "v(xdut.xbsn.gate)", "v(xdut.smp)"]
+    names = ["v(inp)", "v(inn)", "v(botp)", "v(botn)", "v(xdut.xpair.xbsp.gate)", "v(xdut.xpair.xbsn.gate)", "v(xdut.smp)"]
     data = run.raw("vgs.raw", names)
-    time = data["time"]
-    instants = _count(samples.edges(time, data["v(xdut.smp)"], run.vdd / 2, rising=False), 66, "vgs")
-    values, inputs = [], []
-    for side in "pn":
-        gate = samples.sample_at(time, data[f"v(xdut.xbs{side}.gate)"], instants)
-        source = samples.sample_at(time, data[f"v(in{side})"], instants)
-        plate = samples.sample_at(time, data[f"v(bot{side})"], instants)
-        values.append(gate - np.maximum(source, plate))
-        inputs.append(source)
-    values, inputs = np.concatenate(values), np.concatenate(inputs)
+    instants = _count(samples.edges(data["time"], data["v(xdut.smp)"], run.vdd / 2, rising=False), 66, "vgs")
+    values, inputs = main_vgs(data, instants, "v(xdut.xpair.xbs{side}.gate)")
     least = int(np.argmin(values))
     _print("ratio_min", values[least] / run.vdd)
     _print("vin_at_min", inputs[least])
     _print("step_mv", 1e3 * np.max(np.diff(np.sort(inputs))))
+
+
+def pair_vgs(run):
+    names = ["v(inp)", "v(inn)", "v(botp)", "v(botn)", "v(xdut.xbsp.gate)", "v(xdut.xbsn.gate)",
+             "v(smp)", "v(trk)", "v(pre)"]
+    ratio, vin = pair_vgs_figures(run.raw("pair_vgs.raw", names), run.vdd)
+    _print("ratio_min", ratio)
+    _print("vin_at_min", vin)
+
+
+def pair_vgs_figures(data, vdd):
+    """Least main-switch VGS over VDD at the smp edges after the first, and the input there.
+
+    Every edge must fall in track, with trk high and pre low.
+    """
+    time = data["time"]
+    instants = _count(samples.edges(time, data["v(smp)"], vdd / 2, rising=False), 4, "pair_vgs")[1:]
+    tracking = ((samples.sample_at(time, data["v(trk)"], instants) > 0.9 * vdd)
+                & (samples.sample_at(time, data["v(pre)"], instants) < 0.1 * vdd))
+    if not tracking.all():
+        raise MeasurementError(f"pair_vgs: smp falls at {instants[~tracking][0]:.6g} s outside the track phase")
+    values, inputs = main_vgs(data, instants, "v(xdut.xbs{side}.gate)")
+    least = int(np.argmin(values))
+    return values[least] / vdd, inputs[least]
+
+
+def main_vgs(data, instants, gate):
+    """Each side's main-switch VGS at the instants, from its gate to the higher of input and bottom plate."""
+    values, inputs = [], []
+    for side in "pn":
+        at = {name: samples.sample_at(data["time"], data[name], instants)
+              for name in (gate.format(side=side), f"v(in{side})", f"v(bot{side})")}
+        source = at[f"v(in{side})"]
+        values.append(at[gate.format(side=side)] - np.maximum(source, at[f"v(bot{side})"]))
+        inputs.append(source)
+    return np.concatenate(values), np.concatenate(inputs)
 
 
 def settling_figures(run):
@@ -239,6 +267,7 @@ BENCHES = {
     "sfdr": sfdr,
     "sfdr100": sfdr100,
     "vgs": vgs,
+    "pair_vgs": pair_vgs,
     "settling": settling_figures,
     "stress": stress_figures,
     "noise": noise_figures,

@@ -95,12 +95,17 @@ def _find_trace(name, traces, path, plot_name):
 
 def _spellings(name):
     key = "".join(name.split()).lower()
-    voltage = re.fullmatch(r"v\((.+)\)", key)
-    if voltage:
-        return [key, voltage.group(1)]
     current = re.fullmatch(r"i\((.+)\)", key)
     if current:
         return [key, f"{current.group(1)}#branch"]
     if key.endswith("#branch"):
         return [key, f"i({key[:-len('#branch')]})"]
-    return [key, f"v({key})"]
+    voltage = re.fullmatch(r"v\((.+)\)", key)
+    node = voltage.group(1) if voltage else key
+    return [spelling for each in _flattened(node) for spelling in (f"v({each})", each)]
+
+
+def _flattened(node):
+    """The node's name, then its names once a subcircuit above it is extracted flat (x1.n becomes x1_n)."""
+    parts = node.split(".")
+    return [".".join(parts[:cut] + ["_".join(parts[cut:])]) for cut in range(len(parts) - 1, 0, -1)] or [node]

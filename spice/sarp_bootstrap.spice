@@ -65,14 +65,4 @@ xrelp1 relm hld_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xrelp2 rel cbb relm vdd sg13_lv_pmos w=0.6u l=0.13u
 xrelbn rel_b rel vss vss sg13_lv_nmos w=0.3u l=0.13u
 xrelbp rel_b rel vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-
-* wire loads
-* gate: 30 um of Metal2 to the main switch plus the n-wells of xguard and
-* xprot (about 60 um2 at 0.1 fF/um2 with their sidewalls)
-cwg gate vss 10f
-* cbt: the n-well of xlift and xrech (30 um2) and TopMetal1 over the units
-cwt cbt vss 4f
-* cbb: the Metal5 bottom plates of the units (10 x 60 um2 at 7.1 aF/um2 with
-* fringe) and 20 um of Metal2 from the input gates
-cwb cbb vss 7f
 .ends sarp_bootstrap

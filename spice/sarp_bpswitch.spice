@@ -29,8 +29,4 @@ xsn2 ss2 ss1 vss vss sg13_lv_nmos w=2u l=0.13u
 xsp2 ss2 ss1 vdd vdd sg13_lv_pmos w=4u l=0.13u
 xsn3 drvs ss2 vss vss sg13_lv_nmos w=6u l=0.13u ng=3
 xsp3 drvs ss2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
-
-* wire loads, gate lines along the switch rows
-cwdw drvw vss 2f
-cwds drvs vss 3f
 .ends sarp_bpswitch

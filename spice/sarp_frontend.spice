@@ -3,30 +3,28 @@
 
 xphase vdd vss clk pre pre_b trk trk_b smp rst hld hld_b hold sarp_phasegen
 
-* positive side
-xbsp vdd vss inp botp pre pre_b trk trk_b hld_b sarp_bootstrap
+* both sides' switches, drawn as one common-centroid pair
+xpair vdd vss inp inn botp botn topp topn pre pre_b trk trk_b hld_b smp rst sarp_pair
+
+* sampling arrays
 xcsp topp botp sarp_caparray
-xrsp vdd vss topp smp rst sarp_bpswitch
-
-* negative side
-xbsn vdd vss inn botn pre pre_b trk trk_b hld_b sarp_bootstrap
 xcsn topn botn sarp_caparray
-xrsn vdd vss topn smp rst sarp_bpswitch
 
-* wire loads
+* wire loads outside the pair
 * bottom plate: Metal5 under 16 MIM units (about 60 um2 each at 7.1 aF/um2
-* plus fringe) and 40 um of Metal3 to the switch
+* plus fringe) and 40 um of Metal3 from the array to the pair
 cwbp botp vss 10f
 cwbn botn vss 10f
-* top plate: 40 um of Metal3 to the reset switch and the comparator
+* top plate: 40 um of Metal3 from the array to the pair and the comparator
 cwtp topp vss 4f
 cwtn topn vss 4f
-* phases: about 120 um of Metal2 from the generator to both sides
-cwpre pre vss 10f
-cwpreb pre_b vss 10f
-cwtrk trk vss 10f
-cwtrkb trk_b vss 10f
-cwhldb hld_b vss 10f
-cwsmp smp vss 10f
-cwrst rst vss 10f
+* phases: about 30 um of Metal2 from the generator to the pair's edge, where
+* the extracted pair takes over
+cwpre pre vss 2.5f
+cwpreb pre_b vss 2.5f
+cwtrk trk vss 2.5f
+cwtrkb trk_b vss 2.5f
+cwhldb hld_b vss 2.5f
+cwsmp smp vss 2.5f
+cwrst rst vss 2.5f
 .ends sarp_frontend

@@ -78,3 +78,65 @@ def test_main_fails_on_missing_raw(monkeypatch, tmp_path, capsys):
 
 def test_main_rejects_unknown_bench():
     assert post.main(["nokit"]) == 2
+
+
+def pair_waves(gate_over_input, trk_low_at=None):
+    """Four samples at 10, 30, 50 and 70 ns, each side's gate above its input by the given amounts."""
+    time = np.linspace(0.0, 75e-9, 75001)
+    starts = [1e-9 + 20e-9 * k for k in range(4)]
+    trk_windows = [(start + 2e-9, start + 10.3e-9) for start in starts]
+    if trk_low_at is not None:
+        trk_windows[trk_low_at] = (starts[trk_low_at] + 2e-9, starts[trk_low_at] + 8e-9)
+    data = {"time": time,
+            "v(smp)": pulses(time, [(start, start + 9e-9) for start in starts], 1.2),
+            "v(trk)": pulses(time, trk_windows, 1.2),
+            "v(pre)": pulses(time, [(start + 0.3e-9, start + 1.6e-9) for start in starts], 1.2)}
+    levels = {"p": [0.6, 0.0, 0.6, 1.2], "n": [0.6, 1.2, 0.6, 0.0]}
+    for side in "pn":
+        data[f"v(in{side})"] = np.interp(time, [0, 16e-9, 16.1e-9, 36e-9, 36.1e-9, 56e-9, 56.1e-9, 75e-9],
+                                         np.repeat(levels[side], 2))
+        data[f"v(bot{side})"] = data[f"v(in{side})"] - 0.01
+        over = np.interp(time, [0, 20e-9, 20.1e-9, 40e-9, 40.1e-9, 60e-9, 60.1e-9, 75e-9],
+                         np.repeat([2.0] + list(gate_over_input[side]), 2))
+        data[f"v(xdut.xbs{side}.gate)"] = data[f"v(in{side})"] + over
+    return data
+
+
+@pytest.mark.parametrize("worst, sample, vin", [("p", 1, 0.6), ("n", 2, 0.0)])
+def test_pair_vgs_takes_the_least_of_both_sides(worst, sample, vin):
+    # one sample of the worst side has 1.02 V, every other at least 1.08 V
+    over = {"p": [1.10, 1.09, 1.08], "n": [1.08, 1.09, 1.10]}
+    over[worst][sample] = 1.02
+    ratio, found = post.pair_vgs_figures(pair_waves(over), 1.2)
+    assert ratio == pytest.approx(1.02 / 1.2, abs=1e-6)
+    assert found == pytest.approx(vin, abs=1e-6)
+
+
+def test_pair_vgs_skips_the_warm_up_sample():
+    # the first sample, with the gate 2 V above the input, is not among the three read
+    over = {"p": [1.1, 1.1, 1.1], "n": [1.1, 1.1, 1.1]}
+    data = pair_waves(over)
+    data["v(xdut.xbsp.gate)"][data["time"] < 15e-9] -= 1.9
+    ratio, _ = post.pair_vgs_figures(data, 1.2)
+    assert ratio == pytest.approx(1.1 / 1.2, abs=1e-6)
+
+
+def test_pair_vgs_refuses_a_sample_outside_track():
+    over = {"p": [1.1, 1.1, 1.1], "n": [1.1, 1.1, 1.1]}
+    with pytest.raises(MeasurementError, match="outside the track phase"):
+        post.pair_vgs_figures(pair_waves(over, trk_low_at=2), 1.2)
+
+
+def test_pair_vgs_needs_every_sample():
+    data = pair_waves({"p": [1.1, 1.1, 1.1], "n": [1.1, 1.1, 1.1]})
+    data["v(smp)"][data["time"] > 60e-9] = 0.0
+    with pytest.raises(MeasurementError, match="found 3 samples"):
+        post.pair_vgs_figures(data, 1.2)
+
+
+def test_pair_vgs_fails_on_missing_raw(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    (tmp_path / "pair_vgs.raw").write_text("not a raw file\n")
+    assert post.main(["pair_vgs"]) == 1
+    assert "pair_vgs" in capsys.readouterr().err

@@ -49,6 +49,18 @@ def test_voltage_spellings(name):
     assert data[name][-1] == pytest.approx(1.0 - np.exp(-(8e-6 - STEP_AT) / TAU), abs=2e-3)
 
 
+@pytest.mark.parametrize("name", ["v(xo.x1.mid)", "xo.x1.mid", "v(xo.x1_mid)"])
+def test_node_of_an_extracted_subcircuit(name):
+    # R2 takes three quarters of the 1 V step
+    data = read_raw(CASES / "flat_probe.raw", [name])
+    assert data[name][-1] == pytest.approx(0.75, abs=1e-6)
+
+
+def test_node_missing_in_every_spelling_raises():
+    with pytest.raises(MeasurementError, match="x1.top"):
+        read_raw(CASES / "flat_probe.raw", ["v(xo.x1.top)"])
+
+
 def test_single_name_as_string():
     data = read_raw(CASES / "rc_step.raw", "v(out)")
     assert set(data) == {"time", "v(out)"}

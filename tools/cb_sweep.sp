@@ -15,10 +15,10 @@ vdacn dacn 0 0
 .csparam vmid={vdd/2}
 .control
 set num_threads=1
-save v(inp) v(botp) v(xdut.xbsp.gate) v(xdut.smp)
+save v(inp) v(botp) v(xdut.xpair.xbsp.gate) v(xdut.smp)
 tran 20p 56n
 meas tran tsmp when v(xdut.smp)=$&vmid fall=3
-meas tran vg find v(xdut.xbsp.gate) at=$&tsmp
+meas tran vg find v(xdut.xpair.xbsp.gate) at=$&tsmp
 meas tran vs find v(inp) at=$&tsmp
 let vgs = vg - vs
 echo "vgs = $&vgs"

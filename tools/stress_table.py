@@ -39,7 +39,7 @@ def main():
 
     run = Path(args.run)
     texts = [(run / "run.sp").read_text(), (run / "cells.spice").read_text()]
-    devices = [d for d in stress.flatten(texts) if d.name.startswith("xdut.xbsp.")]
+    devices = [d for d in stress.flatten(texts) if d.name.startswith("xdut.xpair.xbsp.")]
     names = stress.nodes(devices) + [f"v(xdut.{name})" for name in ("pre", "trk", "hld")]
     data = read_raw(run / "stress.raw", names)
     masks = phase_masks(data, args.vdd, args.ramp_end)

@@ -103,6 +103,23 @@ write stress_front.raw all
 .end
 """
 
+# The nets of a subcircuit that signoff simulates as extracted are flat, x1.mid becoming x1_mid
+FLAT_PROBE = f"""* Divider in one flat subcircuit, {NOTE}
+.subckt divider top bottom
+R1 top x1_mid 1k
+R2 x1_mid bottom 3k
+.ends
+V1 in 0 PULSE(0 1 1n 1n 1n 20n 40n)
+Xo in 0 divider
+.options temp=27
+.control
+set num_threads=1
+tran 1n 10n
+write flat_probe.raw v(in) v(xo.x1_mid)
+.endc
+.end
+"""
+
 GARBLED = f"""Junk text for the garbled raw file test, {NOTE}
 Plotname: none
 No. Variables: many
@@ -146,6 +163,7 @@ def main():
         run("rc_noise.cir", RC_NOISE, ["rc_noise.raw"], scratch)
         (HERE / "stress_front.spice").write_text(STRESS_NETLIST)
         run("stress_front.cir", STRESS_DECK, ["stress_front.raw"], scratch)
+        run("flat_probe.cir", FLAT_PROBE, ["flat_probe.raw"], scratch)
     finally:
         shutil.rmtree(scratch)
 
