@@ -177,9 +177,9 @@ source, so that no drain junction is forward biased in track. The wells are:
   a thick-oxide one on the same net.
 
 The junction from each well to the p-substrate is reverse biased by VDD+Vin, at
-most 2.64 V, which the well diode stands. The wells add about 6 fF to the gate
-and 3 fF to CB's top, which is part of the fixed capacitance in the charge
-balance below and is carried as a wire load in the schematic. The PMOS of the
+most 2.64 V, which the well diode stands. The wells add a few fF to the gate
+and to CB's top, which is part of the fixed capacitance in the charge balance
+below and comes in with the extracted pair (see Layout). The PMOS of the
 input transmission gates and the lift-node pull-ups never see more than VDD and
 share the VDD well. The NMOS bulks, the main switch's included, stay at VSS.
 
@@ -330,3 +330,118 @@ first.
      - 640 ps
    * - hold window
      - 9.08 ns
+
+Layout
+------
+
+``sarp_pair`` holds both bootstraps and both top-plate switches with their
+drivers. ``layout/sarp_pair.py`` draws it with gdstk, taking the transistors and
+the MIM units from the kit's PCells. The p side lies left of a vertical centre
+line and the n side is its mirror image. Four rows of devices run across both
+sides, from the bottom up: the bootstrap NMOS, the bootstrap PMOS in their
+wells, the top-plate PMOS in one n-well on VDD, and the driver NMOS. The
+channels between the rows hold the wiring as Metal2 tracks, with Metal1 stubs up
+from the row below, Metal3 stubs down from the row above, and Metal3 columns
+where a net crosses a row. Each CB is a block of 2 by 5 units beyond the outer
+end of the rows, with its top plate on TopMetal1 and its bottom plate on Metal5.
+A p+ tie ring on VSS surrounds the pair.
+
+.. image:: plots/sarp_pair.png
+
+The main switches and the weak top-plate switches are split into halves in the
+middle of their rows, in the order dummy, p, n, n, p, dummy, so that both
+sides' halves share a centroid on the centre line. The dummies have gate, source
+and drain on the row's supply. The two sides' gates, inputs, plates and weak
+switch drives cross the centre for this, on tracks that run the whole centre so
+that both sides' copies have the same length. They lie in mirror order (for
+example ``drvw_p``, ``topp``, ``topn``, ``drvw_n``), so that each plate couples
+to the same kind of neighbour. Everything else of the n side is the p side's
+mirror image.
+
+The wells follow the source-tied bulks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - n-well on
+     - Devices of each side
+   * - vdd
+     - xpre, xrelp1, xrelp2, xrelbp, xlifth, xliftp, xtglp, xtgbp, and the whole
+       top-plate row (one well for both sides)
+   * - cbt
+     - xlift, xrech
+   * - gate, thin oxide
+     - xguard
+   * - gate, thick oxide
+     - xprot
+
+Every NMOS sits in the bottom or the top row, next to the ring, and no part of
+an N+ area is farther than about 6 um from it, so the ring alone meets the
+20 um of LU.b and there is no substrate tie inside the pair.
+
+Each device is drawn from one table of names and sizes at the top of the
+script, and the rows and tracks are placed from it. A new size or kind of device
+is therefore a one-line change there. The weak switch as a thick-oxide 30 um
+PMOS in eight fingers was drawn that way, and passed DRC and LVS.
+
+Note that Magic's technology for the kit extracts no capacitance between an
+n-well and the substrate. The wells on ``gate`` (31 um2) and ``cbt`` (27 um2)
+each add roughly 3 fF that neither the extracted pair nor the schematic carries.
+
+.. list-table:: Checks of the drawn pair, from signoff run signoff/sarp_pair.toml
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Time
+   * - DRC, the kit's KLayout deck
+     - no violation
+     - 8 s
+   * - LVS, Magic and netgen
+     - 100 devices and 15 ports match
+     - 1 s
+   * - extraction, capacitance only
+     - 390 fF of wiring
+     - 1 s
+   * - area
+     - 7494 um2, 145.1 um by 51.7 um
+     -
+   * - pair_vgs, the pair alone
+     - PAIR_VGS
+     - 30 s a corner
+
+The function bench at typical reads almost the same with the pair extracted as
+with its schematic, except for the release. The schematic row is the pair's
+netlist with no wire load inside it.
+
+.. list-table:: Function bench at typical, signoff sim signoff/sarp.toml function
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted pair
+   * - error_uv
+     - 35.6
+     - 38.0
+   * - gain
+     - -0.953
+     - -0.939
+   * - offset_mv
+     - 0.000
+     - 0.147
+   * - hold_margin_ps
+     - 213
+     - -193
+   * - cbb_pre_mv
+     - 4.2
+     - 3.9
+
+The gain drops by 1.5 % because each top plate carries 16 fF of wiring, most
+of it the weak and strong reset switches' own Metal1 fingers beside their VDD
+fingers. The release is the real difference. The extraction puts about three
+times the estimated capacitance on the release path (CB's bottom 26 fF against
+7 fF, the gate 18 fF against 10 fF, ``rel`` 10 fF against none), so CB's bottom
+and then the gate fall later, and ``hold`` rises before both gates are below
+0.5 V. Two more delay stages before ``hold`` in ``sarp_phasegen`` brought the
+margin at slow_cold from -478 ps to +91 ps in a trial run that was not kept,
+because they also shorten the hold window, which is already short at slow.

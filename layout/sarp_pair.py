@@ -117,13 +117,16 @@ ROWS = [
 # Names on one track share it and must not overlap; a plain side net stands
 # for both sides' copies. The outer channels start and end on the tie ring.
 # The two sides' copies of a net that crosses the centre lie in mirror order
-# (gate_p, botp, botn, gate_n), so that each couples to the same neighbours.
+# (guard_p, gate_p, botp, botn, gate_n, guard_n), so that each couples to the
+# same neighbours.
 # Nets of the row below lie low in a channel, those of the row above high,
-# and no two nets that switch together lie side by side.
+# and no two nets that switch together lie side by side. CB's bottom lies
+# between vss and rel, away from the phases that fall at the end of track,
+# because every kick below VSS there lands across xcbd and xtglp.
 CHANNELS = [
-    ["vss", "inp", "inn", "gdmid gmid guard lift"],
-    ["vss", "rel", "pre inp inn", "gate_p", "botp", "botn", "gate_n", "guard", "trk", "cbb",
-     "hld_b", "lift", "trk_b", "rel_b", "vdd", "pre_b"],
+    ["vss", "gdmid_p gmid_p guard_p lift_p", "inp", "inn", "gdmid_n gmid_n guard_n lift_n"],
+    ["vss", "cbb", "rel", "pre inp inn", "guard_p", "gate_p", "botp", "botn", "gate_n", "guard_n",
+     "vdd", "trk", "lift", "hld_b", "trk_b", "rel_b", "pre_b"],
     ["gate relm", "pmid", "cbt", "cbb", "vdd"],
     ["drvw_p", "topp", "topn", "drvw_n", "drvs", "ss2 sw2", "ss1 sw1", "rst", "smp"],
     ["vss"],

@@ -16,15 +16,19 @@ def variant(units, folder):
     lines[anchor + 1:anchor + 1] = [f"xcb{i} cbt cbb cap_cmim w=6.4u l=6.4u" for i in range(units)]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sarp_bootstrap.spice").write_text("\n".join(lines) + "\n")
+
+    # the pair's schematic, with this bootstrap beside it and the reset switch from spice/
+    pair = (ROOT / "spice/sarp_pair.spice").read_text()
+    (folder / "sarp_pair.spice").write_text(pair.replace(".include sarp_bpswitch.spice", ".include spice/sarp_bpswitch.spice"))
     config = folder / "cb.toml"
     config.write_text(
         'include = "signoff/sarp.limits.toml"\n'
         "[library]\n"
-        'cells = ["sarp_bootstrap", "sarp_bpswitch", "sarp_phasegen", "sarp_caparray"]\n'
+        'cells = ["sarp_pair", "sarp_phasegen", "sarp_caparray"]\n'
         'schematic = "spice/{cell}.spice"\n'
         "[[cell]]\n"
-        'name = "sarp_bootstrap"\n'
-        f'schematic = "{(folder / "sarp_bootstrap.spice").relative_to(ROOT)}"\n'
+        'name = "sarp_pair"\n'
+        f'schematic = "{(folder / "sarp_pair.spice").relative_to(ROOT)}"\n'
         "[[bench]]\n"
         f'name = "cb{units}"\n'
         'deck = "tools/cb_sweep.sp"\n')

@@ -67,9 +67,11 @@ packages first):
 
     make check
 
-`make tables` sweeps the sizing tables from the kit models, and
-`python3 tools/cb_sweep.py --corner typical` repeats the CB sweep of the design
-note.
+`make layout` draws the matched pair into `build/gds/sarp_pair.gds` (the
+sign-off needs it, so `make signoff` runs it first), and `make layout-plot`
+renews its picture in `doc/plots/sarp_pair.png`. `make tables` sweeps the
+sizing tables from the kit models, and `python3 tools/cb_sweep.py --corner
+typical` repeats the CB sweep of the design note.
 
 ## Tools
 
@@ -81,13 +83,18 @@ The project needs these on the machine:
   `signoff/pending`.
 - ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 - Python 3.11 with the packages in `requirements.txt` (numpy, spicelib,
-  matplotlib, pytest), all from PyPI.
+  matplotlib, pytest, gdstk), all from PyPI, and the `klayout` Python module
+  that comes with KLayout on the machine (the layout script loads the kit's
+  PCells through it).
 
 ## Blocks and ports
 
 Each block is a hand-written ngspice subcircuit in `spice/`, with the reason
-for each size beside the device. `sarp_frontend` only connects the blocks and
-carries the estimated wire loads between them.
+for each size beside the device. `sarp_pair` holds both sides' bootstraps and
+reset switches and is the one drawn block: its layout comes from
+`layout/sarp_pair.py`, and the sign-off simulates its extraction in place of
+the schematic. `sarp_frontend` only connects the blocks and carries the
+estimated wire loads outside the pair.
 
 | Block | Ports | Contents |
 |---|---|---|
@@ -95,7 +102,8 @@ carries the estimated wire loads between them.
 | sarp_bpswitch | vdd vss top smp rst | weak (8 um) and strong (60 um) PMOS from the top plate to VDD, each with a three-inverter driver |
 | sarp_phasegen | vdd vss clk pre pre_b trk trk_b smp rst hld hld_b hold | clock buffer, cross-coupled NOR pair, delay chains, output drivers |
 | sarp_caparray | top bot | 1 pF as 16 cap_cmim units of 6.4 um square; top is the MIM top plate |
-| sarp_frontend | vdd vss inp inn clk topp topn botp botn hold | both sides, the phase generator, wire loads |
+| sarp_pair | vdd vss inp inn botp botn topp topn pre pre_b trk trk_b hld_b smp rst | both sarp_bootstrap (xbsp, xbsn) and both sarp_bpswitch (xrsp, xrsn), drawn as a common-centroid mirror pair |
+| sarp_frontend | vdd vss inp inn clk topp topn botp botn hold | the pair, both arrays, the phase generator, wire loads outside the pair |
 
 | Top port | Direction | Use |
 |---|---|---|
@@ -155,6 +163,7 @@ can't compute come from the `sarp` Python package (`python3 -m sarp.post BENCH`)
 | feedthrough | sine with the clock stopped in hold | held ripple over input (dB) | 55 s |
 | cdac | ten upward SAR bit trials for three inputs | top-plate margin below VDD (mV) | 30 s |
 | phases, phases_startup | the phase generator alone | phase intervals, power, periods to the right sequence | 70 s |
+| pair_vgs (signoff/sarp_pair.toml) | the pair alone, phases from kit inverters, inputs at VSS, VDD/2 and VDD | least VGS at the sampling edge over VDD | 30 s |
 
 Run times are from `signoff sim` at typical with one other run sharing the machine. The whole `signoff run` took 19 minutes on 8 cores (1123 s for the spec check). The SFDR record stays at 128
 samples: one SFDR run at slow took 8.6 minutes alone on the machine (`signoff sim
@@ -166,10 +175,11 @@ signoff/sarp.toml sfdr --corner slow`, schematic), under the
 | Folder | Contents |
 |---|---|
 | spice/ | the blocks |
+| layout/ | the script that draws sarp_pair, and the one that plots it |
 | benches/ | the decks, their fixture, and the script that writes the cdac deck |
 | sarp/ | measurement code: raw files, spectrum, held samples, line fit, settling, stress, noise, power, and the bench posts |
 | tests/ | pytest tests of the measurement code, inputs in tests/cases/ |
 | tables/ | sizing tables swept from the kit models and their scripts |
 | tools/ | the CB sweep and the generator of the design note's stress table |
 | doc/ | design note, design review, notes on design failures, plots |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the front end, and the drawn pair alone), the locked limits and the pending list |
