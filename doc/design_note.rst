@@ -230,7 +230,7 @@ main switch's overlaps and Cch its channel. The design target is 0.88 VDD at
 every corner. ``tools/cb_sweep.py`` runs the whole front end with the positive
 input at VDD and reads VGS at the third sampling edge for several unit counts.
 
-.. list-table:: VGS (V) at Vin = VDD against CB, from tools/cb_sweep.py on the schematic
+.. list-table:: VGS (V) at Vin = VDD against CB, from tools/cb_sweep.py on the schematic with the wire loads it had before the pair was drawn
    :header-rows: 1
 
    * - Units
@@ -358,6 +358,12 @@ example ``drvw_p``, ``topp``, ``topn``, ``drvw_n``), so that each plate couples
 to the same kind of neighbour. Everything else of the n side is the p side's
 mirror image.
 
+The inner halves turn their gate contacts to the centre line, so that no gate
+contact lies beside the other side's half. With every contact turned outwards,
+the n side's weak-switch drive lay beside the p side's top plate, and the
+pedestal's mean over 30 seeds rose by about 340 uV to a mean plus 3 sigma of
+1.08 mV. With the contacts turned in, the pedestal bench gives 185 to 851 uV.
+
 The wells follow the source-tied bulks:
 
 .. list-table::
@@ -401,13 +407,13 @@ each add roughly 3 fF that neither the extracted pair nor the schematic carries.
      - 100 devices and 15 ports match
      - 1 s
    * - extraction, capacitance only
-     - 390 fF of wiring
+     - 382 fF of wiring
      - 1 s
    * - area
      - 7494 um2, 145.1 um by 51.7 um
      -
    * - pair_vgs, the pair alone
-     - PAIR_VGS
+     - 0.884 VDD at typical, least 0.870 VDD at fast
      - 30 s a corner
 
 The function bench at typical reads almost the same with the pair extracted as
@@ -422,23 +428,23 @@ netlist with no wire load inside it.
      - Extracted pair
    * - error_uv
      - 35.6
-     - 38.0
+     - 37.9
    * - gain
      - -0.953
      - -0.939
    * - offset_mv
      - 0.000
-     - 0.147
+     - -0.157
    * - hold_margin_ps
      - 213
-     - -193
+     - -192
    * - cbb_pre_mv
      - 4.2
      - 3.9
 
 The gain drops by 1.5 % because each top plate carries 16 fF of wiring, most
 of it the weak and strong reset switches' own Metal1 fingers beside their VDD
-fingers. The release is the real difference. The extraction puts about three
+fingers. The release is the real difference. The extraction puts two to four
 times the estimated capacitance on the release path (CB's bottom 26 fF against
 7 fF, the gate 18 fF against 10 fF, ``rel`` 10 fF against none), so CB's bottom
 and then the gate fall later, and ``hold`` rises before both gates are below

@@ -14,7 +14,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gds", default="build/gds/sarp_pair.gds")
     parser.add_argument("--output", default="doc/plots/sarp_pair.png")
-    parser.add_argument("--width", type=int, default=1800)
+    parser.add_argument("--width", type=int, default=1400)
     args = parser.parse_args()
 
     view = lay.LayoutView()

@@ -313,11 +313,16 @@ class Pair:
                 self.parts[key] = Device(self.kit, name + "_half" * half + "_dummy" * dummy, pcell, width, length, fingers, dummy)
         return self.parts[key]
 
-    def place(self, part, outer, left, base, flip, row, nets, centre=False):
-        """Put a part outer um from the centre line, on the left or mirrored on the right; returns its n-wells."""
-        sign_x, sign_y = (1 if left else -1), (-1 if flip else 1)
-        origin = snap(-outer - part.right if left else outer + part.right)
-        self.top.add(gdstk.Reference(part.cell, (origin, base), rotation=0 if left else PI, x_reflection=left == flip))
+    def place(self, part, outer, left, base, flip, row, nets, centre=False, mirror=None):
+        """Put a part outer um from the centre line, on the left or on the right, where it is
+        mirrored unless told otherwise; returns its n-wells."""
+        mirror = not left if mirror is None else mirror
+        sign_x, sign_y = (-1 if mirror else 1), (-1 if flip else 1)
+        if left:
+            origin = snap(-outer + part.left if mirror else -outer - part.right)
+        else:
+            origin = snap(outer + part.right if mirror else outer - part.left)
+        self.top.add(gdstk.Reference(part.cell, (origin, base), rotation=PI if mirror else 0, x_reflection=mirror != flip))
         for face, net in nets.items():
             x, y = part.pins[face]
             up = (face == "back") == flip
@@ -331,10 +336,12 @@ class Pair:
             name, back, gate, front, dummy_net = spec["centre"]
             for left in (True, False):
                 outer = self.part(name, half=True).space / 2
+                # The inner halves turn their gate contacts to the centre line, so that no
+                # gate contact sits beside the other side's half.
                 for side in "np":
                     part = self.part(name, half=True)
                     nets = {"back": side_net(back, side), "gate": side_net(gate, side), "front": side_net(front, side)}
-                    wells += self.place(part, outer, left, base, flip, index, nets, centre=True)
+                    wells += self.place(part, outer, left, base, flip, index, nets, centre=True, mirror=left == (side == "n"))
                     outer += part.right - part.left + part.space
                 part = self.part(name, dummy=True)
                 wells += self.place(part, outer, left, base, flip, index, {"back": dummy_net}, centre=True)
