@@ -22,39 +22,56 @@ inn --25 ohm-->|--> sarp_bootstrap (N) --> botn ==sarp_caparray== topn <-- sarp_
 
 ## Results
 
-Every figure below comes from `signoff run signoff/sarp.toml` (the CI job) on
-the **schematic**: hand-written netlists with estimated wire loads, no layout
-yet. "Worst" is the worst corner of the run. Rows not met are listed in
-`signoff/pending` with their reason.
+Every figure below comes from `signoff run signoff/sarp.toml` (the CI job)
+with the matched pair (`sarp_pair`) **extracted** from its layout, capacitance
+only, and the phase generator and the arrays as **schematics** with estimated
+wire loads. signoff prints such a run's rows as "on the schematic", because
+some of its cells are. "Worst" is the worst corner of the run, and the last
+column gives the worst figure of the run on the schematic alone, before the
+pair was drawn. Rows not met are listed in `signoff/pending` with their
+reason. The settling figure is from `signoff sim` after the bench's steps were
+moved clear of the read window at slow.
 
-| Row | Limit | Typical | Worst (corner) | Status |
-|---|---|---|---|---|
-| function_typical | at most 1000 uV | 35.7 uV | 35.7 uV (typical only) | met |
-| function | at most 1000 uV | 35.7 uV | 105.6 uV (fast) | met |
-| startup | at most 3 cycles | 0 | 0 (every corner) | met |
-| sfdr | at least 66 dB | 90.2 dB | 83.9 dB (fast) | met |
-| vgs_track | at least 0.85 VDD | 0.908 VDD | 0.896 VDD (fast) | met |
-| settling | at most 200 uV, slow corner | | 193.0 uV (slow) | met |
-| lv_stress | at least 0 mV | 2.0 mV | -6.7 mV (fast) | pending |
-| hv_stress | at least 0 mV | 1039 mV | 833 mV (fast) | met |
-| noise (an estimate from .noise) | at most 125 uV at 125 C | 124.2 uV | 133.4 uV (fast) | pending |
-| pedestal | within 1000 uV, 3 sigma about the mean | -150 to 923 uV over 30 seeds | | met |
-| power | at most 250 uW, typical | 85.7 uW | | met |
-| model_agreement | at most 3 dB | no model yet | | pending |
-| feedthrough (stretch) | at most -66 dB | -141.4 dB | -135.8 dB (slow_cold) | met |
-| sfdr_100 (stretch) | at least 72 dB, typical | 82.8 dB | | met |
-| cdac_top (project) | at least 0 mV | 43.3 mV | 17.9 mV (slow_cold) | met |
-| hold_gap (project) | at least 100 ps | 167 ps | 118 ps (fast) | met |
-| cb_bottom_pre (project) | at most 50 mV | 3.5 mV | 4.7 mV (fast) | met |
-| top_over (project) | at most 80 mV | 52.9 mV | 92.4 mV (slow) | pending |
-| phase_hold_pre (project) | at least 100 ps | 225 ps | 149 ps (fast) | met |
-| phase_pre_trk (project) | at least 100 ps | 223 ps | 148 ps (fast) | met |
-| phase_lead (project) | 150 to 600 ps | 295 ps | 195 to 474 ps | met |
-| phase_trk_hld (project) | at least 100 ps | 272 ps | 181 ps (fast) | met |
-| phase_hold (project) | at least 8.5 ns | 9.08 ns | 8.45 ns (slow) | pending |
-| phase_rst (project) | at least 2 ns | 5.75 ns | 2.76 ns (slow) | met |
-| phase_power (project) | at most 50 uW, typical | 49.2 uW | | met |
-| phase_startup (project) | at most 0 periods | 0 | 0 (every corner) | met |
+| Row | Limit | Typical | Worst (corner) | Schematic worst | Status |
+|---|---|---|---|---|---|
+| function_typical | at most 1000 uV | 37.9 uV | 37.9 uV (typical only) | 35.7 uV | met |
+| function | at most 1000 uV | 37.9 uV | 109.0 uV (fast) | 105.6 uV (fast) | met |
+| startup | at most 3 cycles | 0 | 0 (every corner) | 0 | met |
+| sfdr | at least 66 dB | 85.4 dB | 75.6 dB (slow) | 83.9 dB (fast) | met |
+| vgs_track | at least 0.85 VDD | 0.877 VDD | 0.864 VDD (fast) | 0.896 VDD (fast) | met |
+| settling | at most 200 uV, slow corner | | 2.9 uV (slow) | 193.0 uV (slow) | met |
+| lv_stress | at least 0 mV | -65.0 mV | -88.9 mV (fast) | -6.7 mV (fast) | pending |
+| hv_stress | at least 0 mV | 1127 mV | 936 mV (fast) | 833 mV (fast) | met |
+| noise (an estimate from .noise) | at most 125 uV at 125 C | 123.9 uV | 133.0 uV (fast) | 133.4 uV (fast) | pending |
+| pedestal | within 1000 uV, 3 sigma about the mean | 185 to 851 uV over 30 seeds | | -150 to 923 uV | met |
+| power | at most 250 uW, typical | 100.0 uW | | 85.7 uW | met |
+| model_agreement | at most 3 dB | no model yet | | | pending |
+| feedthrough (stretch) | at most -66 dB | -89.9 dB | -86.3 dB (slow) | -135.8 dB (slow_cold) | met |
+| sfdr_100 (stretch) | at least 72 dB, typical | 75.8 dB | | 82.8 dB | met |
+| cdac_top (project) | at least 0 mV | -5.4 mV | -7.1 mV (slow_cold) | 17.9 mV (slow_cold) | pending |
+| hold_gap (project) | at least 100 ps | -192 ps | -542 ps (slow_cold) | 118 ps (fast) | pending |
+| cb_bottom_pre (project) | at most 50 mV | 3.9 mV | 5.0 mV (fast) | 4.7 mV (fast) | met |
+| top_over (project) | at most 80 mV | 73.2 mV | 126.3 mV (slow) | 92.4 mV (slow) | pending |
+| phase_hold_pre (project) | at least 100 ps | 225 ps | 149 ps (fast) | 149 ps (fast) | met |
+| phase_pre_trk (project) | at least 100 ps | 223 ps | 148 ps (fast) | 148 ps (fast) | met |
+| phase_lead (project) | 150 to 600 ps | 295 ps | 195 to 474 ps | 195 to 474 ps | met |
+| phase_trk_hld (project) | at least 100 ps | 272 ps | 181 ps (fast) | 181 ps (fast) | met |
+| phase_hold (project) | at least 8.5 ns | 9.08 ns | 8.45 ns (slow) | 8.45 ns (slow) | pending |
+| phase_rst (project) | at least 2 ns | 5.75 ns | 2.76 ns (slow) | 2.76 ns (slow) | met |
+| phase_power (project) | at most 50 uW, typical | 49.2 uW | | 49.2 uW | met |
+| phase_startup (project) | at most 0 periods | 0 | 0 (every corner) | 0 | met |
+
+The drawn pair has its own configuration, `signoff/sarp_pair.toml`, which
+checks its layout with the kit's KLayout DRC deck and Magic and netgen LVS and
+holds the pair alone to one row. Its last run ended in `SIGNOFF PASS`.
+
+| Check of sarp_pair | Result |
+|---|---|
+| DRC | no violation |
+| LVS | 100 devices and 15 ports match |
+| extraction | 382 fF of wiring, capacitance only |
+| area | 7494 um2 (145.1 um by 51.7 um) |
+| pair_vgs (project) | at least 0.85 VDD: 0.884 VDD at typical, 0.870 VDD at fast (worst) |
 
 ## Commands
 
@@ -165,10 +182,14 @@ can't compute come from the `sarp` Python package (`python3 -m sarp.post BENCH`)
 | phases, phases_startup | the phase generator alone | phase intervals, power, periods to the right sequence | 70 s |
 | pair_vgs (signoff/sarp_pair.toml) | the pair alone, phases from kit inverters, inputs at VSS, VDD/2 and VDD | least VGS at the sampling edge over VDD | 30 s |
 
-Run times are from `signoff sim` at typical with one other run sharing the machine. The whole `signoff run` took 19 minutes on 8 cores (1123 s for the spec check). The SFDR record stays at 128
-samples: one SFDR run at slow took 8.6 minutes alone on the machine (`signoff sim
-signoff/sarp.toml sfdr --corner slow`, schematic), under the
-10 minutes that would have moved it to 64 samples.
+Run times in the table are from `signoff sim` at typical on the schematic, with
+one other run sharing the machine. The extracted pair roughly doubles them: the
+function bench takes 90 s at typical, and one SFDR run at slow took 19.7
+minutes of CPU time (26 minutes while other jobs shared the machine). That is
+above the 10 minutes at which the SFDR record was to drop to 64 samples
+(fin = 31/64 fs), and the record is still at 128 samples. The whole `signoff run` with the pair
+extracted took 43 minutes on 8 cores that other jobs shared (2581 s for the
+spec check), against 19 minutes on the schematic.
 
 ## Where things are
 
