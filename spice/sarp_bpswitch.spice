@@ -40,7 +40,4 @@ xsp2 ss2 ss1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xsn3 drvs ss2 vss vss sg13_lv_nmos w=1u l=0.13u
 xsp3 drvs ss2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
-* wire loads, gate lines along the switch rows
-cwdw drvw vss 2f
-cwds drvs vss 3f
 .ends sarp_bpswitch
