@@ -48,10 +48,10 @@ xliftp lift pre_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u       ; holds lift through
 xlifth lift rel_b vdd vdd sg13_lv_pmos w=1u l=0.13u         ; outruns xtgln while the guard falls
 * At the clock's rising edge xlifth turns off about 100 ps before pre_b turns
 * xliftp on, and rel_b's edge kicked the floating lift node 76 mV above VDD at
-* fast. The capacitor ties it to CB's bottom, which xcbd holds at VSS there,
-* and brings the kick to 60 mV. In track the transmission gate sits across
-* it, and the lift's fall is 10 ps later.
-xliftc lift cbb cbb vss sg13_lv_nmos w=4u l=1u              ; 60 fF to CB's bottom
+* fast. This NMOS capacitor (gate on the lift node) ties it to CB's bottom,
+* which xcbd holds at VSS there. In track the transmission gate sits across
+* it, so it does not hold the lift back.
+xliftc cbb lift cbb vss sg13_lv_nmos w=2u l=1u              ; 30 fF in inversion
 
 * protected pull-downs
 xgdhv gate vdd gdmid vss sg13_hv_nmos w=8u l=0.45u ng=4     ; sees VDD+Vin, holds the gate against a 100 ps input step
