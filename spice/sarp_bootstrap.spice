@@ -54,8 +54,11 @@ xlifth lift rel_b vdd vdd sg13_lv_pmos w=1u l=0.13u         ; outruns xtgln whil
 xliftc cbb lift cbb vss sg13_lv_nmos w=2u l=1u              ; 30 fF in inversion
 
 * protected pull-downs
-xgdhv gate vdd gdmid vss sg13_hv_nmos w=8u l=0.45u ng=4     ; sees VDD+Vin, holds the gate against a 100 ps input step
-xgdlv gdmid rel vss vss sg13_lv_nmos w=4u l=0.13u ng=2      ; gate below 0.5 V in 150 ps
+* The pull-down and rel's pull-up are sized for the extracted pair, whose
+* wiring doubles the capacitance of the release path: hold must rise at least
+* 100 ps after both gates are off, at slow_cold too.
+xgdhv gate vdd gdmid vss sg13_hv_nmos w=16u l=0.45u ng=8    ; sees VDD+Vin, hv cascode of the pull-down
+xgdlv gdmid rel vss vss sg13_lv_nmos w=8u l=0.13u ng=4      ; gate from VDD to 0.5 V in 150 ps at slow_cold
 xgrhv guard vdd gmid vss sg13_hv_nmos w=1u l=0.45u
 xgrp gmid pre vss vss sg13_lv_nmos w=0.5u l=0.13u           ; guard at VSS in precharge
 xgrh gmid rel vss vss sg13_lv_nmos w=0.5u l=0.13u           ; guard falls with the gate in hold
@@ -65,10 +68,10 @@ xcbd cbb trk_b vss vss sg13_lv_nmos w=1u l=0.13u            ; CB's bottom down i
 * The gate and the guard are pulled down only once CB's bottom is below about
 * 0.35 V. Until then they ride down with CB through xlift and xguard, which
 * keeps every device of the lift path within VDD+0.1 V.
-xreln1 rel hld_b vss vss sg13_lv_nmos w=0.3u l=0.13u
-xreln2 rel cbb vss vss sg13_lv_nmos w=0.3u l=0.13u
-xrelp1 relm hld_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xrelp2 rel cbb relm vdd sg13_lv_pmos w=0.6u l=0.13u
+xreln1 rel hld_b vss vss sg13_lv_nmos w=1u l=0.13u            ; rel down before pre rises
+xreln2 rel cbb vss vss sg13_lv_nmos w=1.5u l=0.13u          ; half of xrelp2, so rel still trips near 0.35 V
+xrelp1 relm hld_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2     ; rel up through 20 fF in 100 ps
+xrelp2 rel cbb relm vdd sg13_lv_pmos w=3u l=0.13u ng=2
 xrelbn rel_b rel vss vss sg13_lv_nmos w=0.3u l=0.13u
 xrelbp rel_b rel vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 .ends sarp_bootstrap
