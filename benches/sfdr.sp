@@ -1,12 +1,12 @@
 Sarp SFDR: coherent full-scale sine near Nyquist at 50 MS/s
-* 128 held samples after two warm-up periods, fin = 63/128 fs
+* 64 held samples after two warm-up periods, fin = 31/64 fs
 
 .param vcm={vdd/2}
 vdd vdd 0 {vdd}
 vaux vaux 0 {vdd}
 vclk sclk 0 pulse(0 {vdd} 5n 50p 50p 9.95n 20n)
-vinp sp 0 sin({vcm} 0.5 24.609375meg)
-vinn sn 0 sin({vcm} -0.5 24.609375meg)
+vinp sp 0 sin({vcm} 0.5 24.21875meg)
+vinn sn 0 sin({vcm} -0.5 24.21875meg)
 
 vdacp dacp 0 0
 vdacn dacn 0 0
@@ -16,7 +16,7 @@ vdacn dacn 0 0
 .control
 set num_threads=1
 save v(topp) v(topn) v(hold)
-tran 20p 2604n
+tran 20p 1324n
 write sfdr.raw
 .endc
 .end

@@ -101,7 +101,7 @@ def hold_margin(time, hold, gate, vdd):
 
 
 def sfdr(run, period=20e-9, name="sfdr"):
-    held = _count(run.held(f"{name}.raw", period), 130, name)[2:]
+    held = _count(run.held(f"{name}.raw", period), 66, name)[2:]
     result = spectrum.sfdr(held, coherent=True)
     _print("sfdr_db", result.sfdr_db)
     _print("spur_bin", result.spur_bin)
