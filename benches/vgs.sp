@@ -1,8 +1,9 @@
 Sarp VGS: main-switch VGS at the end of track over the input range
-* inp ramps from 0 to VDD over 64 periods and inn from VDD to 0 half a period
-* later, so that the two sides together take a sample every VDD/128
+* inp ramps from 0 to VDD over 40 periods and inn from VDD to 0 half a period
+* later, so that the two sides together take a sample every VDD/80 (16.5 mV
+* at 1.32 V)
 
-.param ramp=1280n
+.param ramp=800n
 vdd vdd 0 {vdd}
 vaux vaux 0 {vdd}
 vclk sclk 0 pulse(0 {vdd} 5n 50p 50p 9.95n 20n)
@@ -20,7 +21,7 @@ save v(inp) v(inn) v(botp) v(botn) v(xdut.xpair.xbsp.gate) v(xdut.xpair.xbsn.gat
 * The gates in the extracted pair, which signoff does not rename below the
 * deck's own instances. ngspice skips whichever pair of names is absent.
 save v(xdut.xpair.xbsp_gate) v(xdut.xpair.xbsn_gate)
-tran 20p 1322n
+tran 20p 842n
 write vgs.raw
 .endc
 .end
