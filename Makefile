@@ -4,8 +4,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: check test signoff benches layout layout-plot tables clean-tables rules crossings
 
-# Tests, then the sign-off of every configuration
-check: test signoff
+# Tests, our own layout rules, then the sign-off of every configuration
+check: test rules signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -18,7 +18,7 @@ signoff: benches layout
 	done
 
 # Our own LU.b and wide-line spacing checks on the drawn pair
-rules:
+rules: layout
 	$(PYTHON) layout/rules.py build/gds/sarp_pair.gds --cell sarp_pair
 
 # The shortest bench of each block at the crossings of the specification's

@@ -335,8 +335,8 @@ Layout
 ------
 
 ``sarp_pair`` holds both bootstraps and both top-plate switches with their
-drivers. ``layout/sarp_pair.py`` draws it with gdstk, taking the transistors and
-the MIM units from the kit's PCells. The p side lies left of a vertical centre
+drivers. ``layout/sarp_pair.py`` draws it with gdstk, taking the transistors, the
+MIM units and the weak-switch resistors from the kit's PCells. The p side lies left of a vertical centre
 line and the n side is its mirror image. Four rows of devices run across both
 sides, from the bottom up: the bootstrap NMOS, the bootstrap PMOS in their
 wells, the top-plate PMOS in one n-well on VDD, and the driver NMOS. The
@@ -351,18 +351,34 @@ A p+ tie ring on VSS surrounds the pair.
 The main switches and the weak top-plate switches are split into halves in the
 middle of their rows, in the order dummy, p, n, n, p, dummy, so that both
 sides' halves share a centroid on the centre line. The dummies have gate, source
-and drain on the row's supply. The two sides' gates, inputs, plates and weak
-switch drives cross the centre for this, on tracks that run the whole centre so
-that both sides' copies have the same length. They lie in mirror order (for
-example ``drvw_p``, ``topp``, ``topn``, ``drvw_n``), so that each plate couples
-to the same kind of neighbour. Everything else of the n side is the p side's
-mirror image.
+and drain on the row's supply. The two sides' gates, inputs and bottom plates
+cross the centre for this, and so do the weak switches' drives (``drvw``) and
+drains (``topw``, between the PMOS and its resistor). They run on tracks that
+span the whole centre, so that both sides' copies have the same length, and lie
+in mirror order, so that each couples to the same kind of neighbour. Above the
+top-plate row, for example, the order is ``drvw_p``, ``topw_p``, one track with
+``topp`` on the left and ``topn`` on the right, ``topw_n`` and ``drvw_n``.
+Everything else of the n side is the p side's mirror image.
+
+Each weak switch's rppd (1 um by 1.65 um, 500 ohm) lies straight across the
+driver row, beside the centre line and above the weak switches' halves. The two
+resistors are mirror images with the same orientation and the same neighbours.
+The inner head of each goes down to its ``topw`` track, and the outer head to
+its top plate, which runs out to the strong switch and the port. They lie over
+the substrate, outside every well, so their body is VSS as in the netlist.
+``xliftc`` sits at the outer end of the bootstrap NMOS row. Its source and drain
+are both CB's bottom but face opposite channels, so a Metal3 column beside it
+joins them.
 
 The inner halves turn their gate contacts to the centre line, so that no gate
 contact lies beside the other side's half. With every contact turned outwards,
 the n side's weak-switch drive lay beside the p side's top plate, and the
 pedestal's mean over 30 seeds rose by about 340 uV to a mean plus 3 sigma of
-1.08 mV. With the contacts turned in, the pedestal bench gives 185 to 851 uV.
+1.08 mV. With the contacts turned in, the pedestal bench gave 185 to 851 uV
+with the earlier 8 um weak switch. With the 16 um switch behind its resistor,
+the 30 seeds of ``signoff sim signoff/sarp.toml pedestal --corner typical`` on
+the extracted pair lie between 49 and 252 uV with a sigma of 48 uV, so the mean
+plus and minus 3 sigma spans 14 to 303 uV.
 
 The wells follow the source-tied bulks:
 
@@ -388,7 +404,11 @@ an N+ area is farther than about 6 um from it, so the ring alone meets the
 Each device is drawn from one table of names and sizes at the top of the
 script, and the rows and tracks are placed from it. A new size or kind of device
 is therefore a one-line change there. The weak switch as a thick-oxide 30 um
-PMOS in eight fingers was drawn that way, and passed DRC and LVS.
+PMOS in eight fingers was drawn that way, and passed DRC and LVS. So did a
+trial with ``xrelp1`` and ``xrelp2`` at 2 um and ``xgdhv`` and ``xgdlv`` at
+16 um and 8 um, with the netlist changed to match, which also passed our own
+rules. With the present finger counts the pair grew 2 um in height, and with
+twice the fingers 8.6 um in width. The trial was not kept.
 
 Note that Magic's technology for the kit extracts no capacitance between an
 n-well and the substrate. The wells on ``gate`` (31 um2) and ``cbt`` (27 um2)
@@ -402,52 +422,66 @@ each add roughly 3 fF that neither the extracted pair nor the schematic carries.
      - Time
    * - DRC, the kit's KLayout deck
      - no violation
-     - 8 s
+     - 9 s
    * - LVS, Magic and netgen
-     - 100 devices and 15 ports match
+     - 104 devices and 15 ports match
      - 1 s
    * - extraction, capacitance only
-     - 382 fF of wiring
+     - 391 fF of wiring
      - 1 s
    * - area
-     - 7494 um2, 145.1 um by 51.7 um
+     - 7320 um2, 145.1 um by 50.5 um
      -
    * - pair_vgs, the pair alone
-     - 0.884 VDD at typical, least 0.870 VDD at fast
+     - 0.886 VDD at typical, least 0.873 VDD at fast
      - 30 s a corner
+   * - fault_tie_ring, the pair without its tie ring
+     - caught, ``make rules`` reports LU.b
+     - 4 s
 
 The function bench at typical reads almost the same with the pair extracted as
-with its schematic, except for the release. The schematic row is the pair's
-netlist with no wire load inside it.
+with its schematic, except for the release. The schematic column is the pair's
+netlist with no wire load inside it, run with ``--schematic``.
 
-.. list-table:: Function bench at typical, signoff sim signoff/sarp.toml function
+.. list-table:: Function bench at typical, signoff sim signoff/sarp.toml function --corner typical
    :header-rows: 1
 
    * - Figure
      - Schematic
      - Extracted pair
    * - error_uv
-     - 35.6
-     - 37.9
+     - 34.3
+     - 36.9
    * - gain
-     - -0.953
-     - -0.939
+     - -0.949
+     - -0.933
    * - offset_mv
      - 0.000
-     - -0.157
+     - 0.190
    * - hold_margin_ps
-     - 213
-     - -192
+     - 214
+     - -294
    * - cbb_pre_mv
-     - 4.2
-     - 3.9
+     - 4.1
+     - 5.0
 
-The gain drops by 1.5 % because each top plate carries 16 fF of wiring, most
-of it the weak and strong reset switches' own Metal1 fingers beside their VDD
-fingers. The release is the real difference. The extraction puts two to four
-times the estimated capacitance on the release path (CB's bottom 26 fF against
-7 fF, the gate 18 fF against 10 fF, ``rel`` 10 fF against none), so CB's bottom
-and then the gate fall later, and ``hold`` rises before both gates are below
-0.5 V. Two more delay stages before ``hold`` in ``sarp_phasegen`` brought the
-margin at slow_cold from -478 ps to +91 ps in a trial run that was not kept,
-because they also shorten the hold window, which is already short at slow.
+The gain is 1.7 % lower with the pair extracted. Each top plate carries 12.5 fF
+of wiring, and the weak switch's drain ``topw``, which the resistor keeps joined
+to the plate in hold, carries another 7.4 fF. The release is the real
+difference. The extraction puts two to four times the capacitance that was
+estimated before the pair was drawn on the release path (CB's bottom 28 fF
+against 7 fF, the gate 18 fF against 10 fF, ``rel`` 10 fF against none), so
+CB's bottom and then the gate fall later, and ``hold`` rises before both gates
+are below 0.5 V. The margin at typical was -192 ps before ``xliftc`` was added
+and is -294 ps with it drawn. Two more delay stages before ``hold`` in
+``sarp_phasegen`` brought the margin at slow_cold from -478 ps to +91 ps in a
+trial run that was not kept, because they also shorten the hold window, which
+is already short at slow.
+
+Note that Magic, as signoff runs it on the flattened layout, gives a MOS whose
+source and drain are one net the whole Metal1 area and perimeter of that net as
+its source junction. For ``xliftc`` that is 10.5 um2 and 87 um on CB's bottom,
+where the drawn source has 0.68 um2 and 4.7 um. With these two values put right
+by hand in a copy of the extracted netlist, the function bench at typical gave
+a hold margin of -271 ps instead of -294 ps, and its other figures moved by
+less than 0.2 mV.

@@ -13,7 +13,8 @@ sys.path += [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
 import klayout.db as kdb  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
 
-# Devices of one side as in spice/: PCell, total width and length (um), fingers
+# Devices of one side as in spice/: PCell, total width and length (um), fingers.
+# A resistor is drawn straight, with one finger.
 DEVICES = {
     # sarp_bootstrap
     "xmain": ("nmos", 24, 0.13, 12),
@@ -30,6 +31,7 @@ DEVICES = {
     "xtglt": ("nmos", 0.3, 0.13, 1),
     "xliftp": ("pmos", 0.5, 0.13, 1),
     "xlifth": ("pmos", 1, 0.13, 1),
+    "xliftc": ("nmos", 2, 1, 1),
     "xgdhv": ("nmosHV", 8, 0.45, 4),
     "xgdlv": ("nmos", 4, 0.13, 2),
     "xgrhv": ("nmosHV", 1, 0.45, 1),
@@ -43,20 +45,21 @@ DEVICES = {
     "xrelbn": ("nmos", 0.3, 0.13, 1),
     "xrelbp": ("pmos", 0.6, 0.13, 1),
     # sarp_bpswitch
-    "xweak": ("pmos", 8, 0.13, 4),
+    "xrw": ("rppd", 1, 1.65, 1),
+    "xweak": ("pmos", 16, 0.13, 8),
     "xstrong": ("pmos", 60, 0.13, 30),
     "xwn1": ("nmos", 0.5, 0.13, 1),
     "xwp1": ("pmos", 1, 0.13, 1),
-    "xwn2": ("nmos", 1, 0.13, 1),
-    "xwp2": ("pmos", 2, 0.13, 1),
-    "xwn3": ("nmos", 2, 0.13, 1),
-    "xwp3": ("pmos", 4, 0.13, 2),
+    "xwn2": ("nmos", 1.5, 0.13, 1),
+    "xwp2": ("pmos", 3, 0.13, 2),
+    "xwn3": ("nmos", 4, 0.13, 2),
+    "xwp3": ("pmos", 8, 0.13, 4),
     "xsn1": ("nmos", 0.5, 0.13, 1),
     "xsp1": ("pmos", 1, 0.13, 1),
-    "xsn2": ("nmos", 2, 0.13, 1),
-    "xsp2": ("pmos", 4, 0.13, 1),
-    "xsn3": ("nmos", 6, 0.13, 3),
-    "xsp3": ("pmos", 12, 0.13, 6),
+    "xsn2": ("nmos", 0.5, 0.13, 1),
+    "xsp2": ("pmos", 1, 0.13, 1),
+    "xsn3": ("nmos", 1, 0.13, 1),
+    "xsp3": ("pmos", 4, 0.13, 2),
 }
 CB_UNITS = (2, 5)  # columns, rows of 6.4 um cap_cmim units for each CB
 CB_UNIT = 6.4
@@ -64,12 +67,13 @@ CB_UNIT = 6.4
 # Rows from the bottom up. Each side list runs from the centre line outwards
 # and the n side repeats it in mirror image. A device entry is (name, back
 # net, gate net, front net): the gate contact and front bar face one channel,
-# the back bar the other, and an unflipped row faces its front up. A centre
-# device is split in halves placed p n n p across the centre line, with a
-# dummy at each end. ("tie", net, face) is an n-well tie, ("jumper", net) a
-# Metal3 column joining the net's tracks below and above the row, ("well",
-# net, entries) an n-well around its entries, and ("align", name) starts at
-# a device of an earlier row.
+# the back bar the other, and an unflipped row faces its front up. A resistor
+# entry is (name, outer net, inner net), with both heads on the front channel.
+# A centre device is split in halves placed p n n p across the centre line,
+# with a dummy at each end. ("tie", net, face) is an n-well tie, ("jumper",
+# net) a Metal3 column joining the net's tracks below and above the row,
+# ("well", net, entries) an n-well around its entries, and ("align", name)
+# starts at a device of an earlier row.
 SHARED = {"vdd", "vss", "pre", "pre_b", "trk", "trk_b", "hld_b", "smp", "rst"}
 PORTS = {"vin": "in", "vout": "bot", "top": "top"}
 ROWS = [
@@ -83,7 +87,7 @@ ROWS = [
                ("xgpre", "guard", "trk", "vdd"), ("xtgbn", "vin", "guard", "cbb"),
                ("jumper", "vin"), ("xtgln", "lift", "guard", "cbb"), ("jumper", "lift"),
                ("xtglt", "lift", "trk", "cbb"),
-               ("xcbd", "vss", "trk_b", "cbb")]),
+               ("xcbd", "vss", "trk_b", "cbb"), ("xliftc", "cbb", "lift", "cbb"), ("jumper", "cbb")]),
     dict(name="bootstrap p", flip=True, side=[
         ("gap", 1.0),
         ("well", "gate", [("xprot", "pmid", "guard", "gate"), ("tie", "gate", "back")]),
@@ -101,14 +105,15 @@ ROWS = [
                          ("xtglp", "cbb", "trk_b", "lift"), ("xtgbp", "cbb", "trk_b", "vin"),
                          ("tie", "vdd", "back")])]),
     dict(name="top-plate p", flip=False, well="vdd",
-         centre=("xweak", "vdd", "drvw", "top", "vdd"),
+         centre=("xweak", "vdd", "drvw", "topw", "vdd"),
          side=[("tie", "vdd", "back"), ("xstrong", "vdd", "drvs", "top"),
                ("xsp3", "vdd", "ss2", "drvs"), ("xsp2", "vdd", "ss1", "ss2"),
                ("xsp1", "vdd", "rst", "ss1"), ("xwp3", "vdd", "sw2", "drvw"),
                ("xwp2", "vdd", "sw1", "sw2"), ("xwp1", "vdd", "smp", "sw1"),
                ("tie", "vdd", "back")]),
     dict(name="top-plate n", flip=True,
-         side=[("align", "xsp3"), ("xsn3", "vss", "ss2", "drvs"), ("xsn2", "vss", "ss1", "ss2"),
+         side=[("gap", 1.0), ("xrw", "top", "topw"),
+               ("align", "xsp3"), ("xsn3", "vss", "ss2", "drvs"), ("xsn2", "vss", "ss1", "ss2"),
                ("xsn1", "vss", "rst", "ss1"), ("align", "xwp3"), ("xwn3", "vss", "sw2", "drvw"),
                ("xwn2", "vss", "sw1", "sw2"), ("xwn1", "vss", "smp", "sw1")]),
 ]
@@ -124,11 +129,11 @@ ROWS = [
 # between vss and rel, away from the phases that fall at the end of track,
 # because every kick below VSS there lands across xcbd and xtglp.
 CHANNELS = [
-    ["vss", "gdmid_p gmid_p guard_p lift_p", "inp", "inn", "gdmid_n gmid_n guard_n lift_n"],
+    ["vss", "gdmid_p gmid_p guard_p lift_p cbb_p", "inp", "inn", "gdmid_n gmid_n guard_n lift_n cbb_n"],
     ["vss", "cbb", "rel", "pre inp inn", "guard_p", "gate_p", "botp", "botn", "gate_n", "guard_n",
      "vdd", "trk", "lift", "hld_b", "trk_b", "rel_b", "pre_b"],
     ["gate relm", "pmid", "cbt", "cbb", "vdd"],
-    ["drvw_p", "topp", "topn", "drvw_n", "drvs", "ss2 sw2", "ss1 sw1", "rst", "smp"],
+    ["drvw_p", "topw_p", "topp topn", "topw_n", "drvw_n", "drvs", "ss2 sw2", "ss1 sw1", "rst", "smp"],
     ["vss"],
 ]
 # Channels that each CB plate is tied to
@@ -251,6 +256,23 @@ class Device:
         self.wells = boxes(self.cell, NWELL)
 
 
+class Resistor:
+    """A straight rppd lying across the row, its inner head towards the centre line."""
+
+    def __init__(self, kit, name, width, length):
+        self.cell = gdstk.Cell(name)
+        core = kit.cell("rppd", w=f"{width:g}u", l=f"{length:g}u", b="0")
+        self.cell.add(gdstk.Reference(core, (length, 0), rotation=PI / 2))
+        heads = boxes(self.cell, M1)
+        middle = snap(width / 2)
+        self.pins = {"outer": (snap((heads[0][0] + heads[0][2]) / 2), middle),
+                     "inner": (snap((heads[-1][0] + heads[-1][2]) / 2), middle)}
+        (x0, _), (x1, _) = self.cell.bounding_box()
+        self.left, self.right, self.height = snap(x0), snap(x1), width
+        self.space = GAP
+        self.wells = []
+
+
 class Tie:
     """An n-well tie: Activ with four contacts under Metal1, in its own n-well."""
 
@@ -289,12 +311,14 @@ def track_names(entry):
 # The pair
 
 class Pair:
-    def __init__(self):
+    def __init__(self, moves=None):
         self.kit = Kit()
         self.top = gdstk.Cell("sarp_pair")
         self.parts = {}
         self.pins = []  # (net, x, y, row, up, centre)
-        self.jumpers = []  # (net, x, row)
+        self.jumpers = []  # (net, x, row, key)
+        self.moves = moves or {}  # jumpers that an earlier drawing moved, by key
+        self.moved = {}
         self.extent = 0.0
         self.outers = {}  # where each device of the p side starts, from the centre line
         self.half_widths = {}  # of the centre part of each row that has one
@@ -304,6 +328,11 @@ class Pair:
         if key not in self.parts:
             if name == "tie":
                 self.parts[key] = Tie()
+            elif DEVICES[name][0] == "rppd":
+                _, width, length, fingers = DEVICES[name]
+                if fingers != 1 or half or dummy:
+                    raise SystemExit(f"{name}: a resistor is drawn whole and straight")
+                self.parts[key] = Resistor(self.kit, name, width, length)
             else:
                 pcell, width, length, fingers = DEVICES[name]
                 if half:
@@ -360,7 +389,8 @@ class Pair:
             elif kind == "align":
                 outer = max(outer, self.outers[entry[1]])
             elif kind == "jumper":
-                self.jumpers.append((side_net(entry[1], side), snap(-(outer + 0.6) if left else outer + 0.6), index))
+                x = snap(-(outer + 0.6) if left else outer + 0.6)
+                self.jumpers.append((side_net(entry[1], side), self.moves.get((x, index), x), index, (x, index)))
                 outer += 1.2
             elif kind == "well":
                 group = []
@@ -368,8 +398,12 @@ class Pair:
                 self.well(group)
             else:
                 part = self.part(kind)
-                nets = ({entry[2]: side_net(entry[1], side)} if kind == "tie" else
-                        {"back": side_net(entry[1], side), "gate": side_net(entry[2], side), "front": side_net(entry[3], side)})
+                if kind == "tie":
+                    nets = {entry[2]: side_net(entry[1], side)}
+                elif isinstance(part, Resistor):
+                    nets = {"outer": side_net(entry[1], side), "inner": side_net(entry[2], side)}
+                else:
+                    nets = {"back": side_net(entry[1], side), "gate": side_net(entry[2], side), "front": side_net(entry[3], side)}
                 placed = self.place(part, outer, left, base, flip, index, nets)
                 self.outers[kind] = outer
                 if wells is not None:
@@ -398,7 +432,7 @@ class Pair:
             for net in track_names(entry):
                 own = [pin for pin in pins if pin[0] == net]
                 xs = [pin[1] for pin in own]
-                xs += [x for name, x, row in self.jumpers if name == net and row in (index - 1, index)]
+                xs += [x for name, x, row, _ in self.jumpers if name == net and row in (index - 1, index)]
                 xs += [x for name, channel, x in self.stacks if name == net and channel == index]
                 if not xs:
                     raise SystemExit(f"channel {index}: {net} has a track and no pin")
@@ -431,16 +465,20 @@ class Pair:
         if left:
             raise SystemExit(f"channel {index}: no track for {sorted({pin[0] for pin in left})}")
 
-    def jumper(self, net, x, row):
+    def jumper(self, net, x, row, key):
         """Metal3 across a row, between its net's tracks in the channels below and above.
 
-        It joins a stub of its own net in line with it, or else moves within
-        its column until it clears the stubs of other nets.
+        It joins a stub of its own net in line with it, or else moves up to
+        1 um along the row until it clears the stubs of other nets. A jumper
+        that moved is noted, and the pair is drawn again so that its tracks
+        reach it.
         """
         low, high = self.track(row, net), self.track(row + 1, net)
         above = [pin[1] for pin in self.pins if pin[0] == net and pin[3] == row + 1 and not pin[4] and abs(pin[1] - x) < 0.6]
-        places = above[:1] + [snap(x + sign * step * 0.05) for step in range(8) for sign in (1, -1)]
-        x = next((place for place in places if not self.crowds(M3, net, place, low, high)), x)
+        places = above[:1] + [snap(x + sign * step * 0.05) for step in range(21) for sign in (1, -1)]
+        place = next((place for place in places if not self.crowds(M3, net, place, low, high)), x)
+        if place != x:
+            self.moved[key] = x = place
         via(self.top, x, low, 1, 2)
         via(self.top, x, high, 1, 2)
         self.vertical(M3, net, x, low, high)
@@ -537,8 +575,8 @@ class Pair:
         self.ends, self.verticals = {}, {}
         for index in range(len(CHANNELS)):
             self.channel(index)
-        for net, x, row in self.jumpers:
-            self.jumper(net, x, row)
+        for jumper in self.jumpers:
+            self.jumper(*jumper)
 
         # ports, each labelled at the outer end of its track
         for net in ["vdd", "inp", "inn", "botp", "botn", "topp", "topn", "pre", "pre_b", "trk", "trk_b", "hld_b", "smp", "rst"]:
@@ -562,7 +600,15 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--output", default="build/gds/sarp_pair.gds")
     args = parser.parse_args()
-    top = Pair().build()
+    moves = {}
+    for _ in range(3):
+        pair = Pair(moves)
+        top = pair.build()
+        if not pair.moved:
+            break
+        moves |= pair.moved
+    else:
+        raise SystemExit("the jumpers found no place to stay")
     library = gdstk.Library("sarp_pair", unit=1e-6, precision=1e-9)
     library.add(top, *top.dependencies(True))
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)

@@ -62,16 +62,24 @@ moved clear of the read window at slow.
 | phase_startup (project) | at most 0 periods | 0 | 0 (every corner) | 0 | met |
 
 The drawn pair has its own configuration, `signoff/sarp_pair.toml`, which
-checks its layout with the kit's KLayout DRC deck and Magic and netgen LVS and
-holds the pair alone to one row. Its last run ended in `SIGNOFF PASS`.
+checks its layout with the kit's KLayout DRC deck and Magic and netgen LVS,
+holds the pair alone to one row, and plants the layout fault below. The table
+comes from its last run, `signoff run signoff/sarp_pair.toml`, which ended in
+`SIGNOFF PASS`.
 
 | Check of sarp_pair | Result |
 |---|---|
 | DRC | no violation |
-| LVS | 100 devices and 15 ports match |
-| extraction | 382 fF of wiring, capacitance only |
-| area | 7494 um2 (145.1 um by 51.7 um) |
-| pair_vgs (project) | at least 0.85 VDD: 0.884 VDD at typical, 0.870 VDD at fast (worst) |
+| LVS | 104 devices and 15 ports match |
+| extraction | 391 fF of wiring, capacitance only |
+| area | 7320 um2 (145.1 um by 50.5 um) |
+| pair_vgs (project) | at least 0.85 VDD: 0.886 VDD at typical, 0.873 VDD at fast (worst) |
+| fault_tie_ring | caught: without the tie ring, `make rules` reports LU.b |
+
+The rows of the front end above were run before the weak switch became a
+16 um PMOS behind a 500 ohm rppd and before xliftc was added, and have not
+been run in full since. The design note's Layout section gives the function
+bench at typical with the pair as it is now drawn.
 
 ## Commands
 
@@ -79,14 +87,14 @@ The sign-off, which is the main job:
 
     make signoff
 
-The tests, then the sign-off, as CI runs them (`.ci/run` installs the Python
-packages first):
+The tests, our own layout rules, then the sign-off, as CI runs them (`.ci/run`
+installs the Python packages first):
 
     make check
 
 `make layout` draws the matched pair into `build/gds/sarp_pair.gds` (the
-sign-off needs it, so `make signoff` runs it first), `make rules` runs our own
-layout rule checks on it (see below), and `make layout-plot` renews its
+sign-off needs it, so `make signoff` runs it first), `make rules` draws it and
+runs our own layout rule checks on it (see below), and `make layout-plot` renews its
 picture in `doc/plots/sarp_pair.png`. `make crossings` runs the shortest bench
 of each block at the crossings of the specification's ranges, outside CI
 (`doc/crossings.rst`). `make tables` sweeps the sizing tables from the kit
@@ -116,8 +124,8 @@ estimated wire loads outside the pair.
 
 | Block | Ports | Contents |
 |---|---|---|
-| sarp_bootstrap | vdd vss vin vout pre pre_b trk trk_b hld_b | main switch, CB (10 cap_cmim units), precharge pair, transmission gates, guard path, protected pull-downs, release gate |
-| sarp_bpswitch | vdd vss top smp rst | weak (8 um) and strong (60 um) PMOS from the top plate to VDD, each with a three-inverter driver |
+| sarp_bootstrap | vdd vss vin vout pre pre_b trk trk_b hld_b | main switch, CB (10 cap_cmim units), precharge pair, transmission gates, guard path, lift-node capacitor, protected pull-downs, release gate |
+| sarp_bpswitch | vdd vss top smp rst | weak PMOS (16 um, behind a 500 ohm rppd) and strong PMOS (60 um) from the top plate to VDD, each with a three-inverter driver |
 | sarp_phasegen | vdd vss clk pre pre_b trk trk_b smp rst hld hld_b hold | clock buffer, cross-coupled NOR pair, delay chains, output drivers |
 | sarp_caparray | top bot | 1 pF as 16 cap_cmim units of 6.4 um square; top is the MIM top plate |
 | sarp_pair | vdd vss inp inn botp botn topp topn pre pre_b trk trk_b hld_b smp rst | both sarp_bootstrap (xbsp, xbsn) and both sarp_bpswitch (xrsp, xrsn), drawn as a common-centroid mirror pair |
@@ -231,6 +239,13 @@ the shared edges of a line and its own wide part shield the measurement. Our
 check turns shielding off for that reason. The tests in `tests/test_rules.py`
 draw a passing and a failing layout for each rule near its limit.
 
+On the pair as drawn every count is 0, and the farthest N+ Activ lies about
+6.3 um from the tie ring. The planted fault `fault_tie_ring` in
+`signoff/sarp_pair.toml` applies `tests/faults/tie_ring.patch`, which draws
+the pair without its ring, the only substrate tie it has. `make rules` then
+flags all 46 N+ areas of the pair under LU.b and fails, and the sign-off of
+the pair counts the fault as caught.
+
 ## Where things are
 
 | Folder | Contents |
@@ -239,7 +254,7 @@ draw a passing and a failing layout for each rule near its limit.
 | layout/ | the script that draws sarp_pair, and the one that plots it |
 | benches/ | the decks, their fixture, and the script that writes the cdac deck |
 | sarp/ | measurement code: raw files, spectrum, held samples, line fit, settling, stress, noise, power, and the bench posts |
-| tests/ | pytest tests of the measurement code, inputs in tests/cases/ |
+| tests/ | pytest tests of the measurement code, inputs in tests/cases/, and the planted layout fault in tests/faults/ |
 | layout/ | our own layout rule checks (LU.b and wide-line spacing) |
 | tables/ | sizing tables swept from the kit models and their scripts |
 | tools/ | the CB sweep and the generator of the design note's stress table |
