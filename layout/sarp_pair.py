@@ -31,7 +31,6 @@ DEVICES = {
     "xtglt": ("nmos", 0.3, 0.13, 1),
     "xliftp": ("pmos", 0.5, 0.13, 1),
     "xlifth": ("pmos", 1, 0.13, 1),
-    "xliftc": ("nmos", 2, 1, 1),
     "xgdhv": ("nmosHV", 16, 0.45, 8),
     "xgdlv": ("nmos", 8, 0.13, 4),
     "xgrhv": ("nmosHV", 1, 0.45, 1),
@@ -87,7 +86,7 @@ ROWS = [
                ("xgpre", "guard", "trk", "vdd"), ("xtgbn", "vin", "guard", "cbb"),
                ("jumper", "vin"), ("xtgln", "lift", "guard", "cbb"), ("jumper", "lift"),
                ("xtglt", "lift", "trk", "cbb"),
-               ("xcbd", "vss", "trk_b", "cbb"), ("xliftc", "cbb", "lift", "cbb"), ("jumper", "cbb")]),
+               ("xcbd", "vss", "trk_b", "cbb"), ("jumper", "cbb")]),
     dict(name="bootstrap p", flip=True, side=[
         ("gap", 1.0),
         ("well", "gate", [("xprot", "pmid", "guard", "gate"), ("tie", "gate", "back")]),

@@ -46,12 +46,6 @@ xtglt cbb trk lift vss sg13_lv_nmos w=0.3u l=0.13u
 * lift release
 xliftp lift pre_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u       ; holds lift through precharge
 xlifth lift rel_b vdd vdd sg13_lv_pmos w=1u l=0.13u         ; outruns xtgln while the guard falls
-* At the clock's rising edge xlifth turns off about 100 ps before pre_b turns
-* xliftp on, and rel_b's edge kicked the floating lift node 76 mV above VDD at
-* fast. This NMOS capacitor (gate on the lift node) ties it to CB's bottom,
-* which xcbd holds at VSS there. In track the transmission gate sits across
-* it, so it does not hold the lift back.
-xliftc cbb lift cbb vss sg13_lv_nmos w=2u l=1u              ; 30 fF in inversion
 
 * protected pull-downs
 * The pull-down and rel's pull-up are sized for the extracted pair, whose

@@ -149,15 +149,16 @@ xhldb hldp hld_b vdd vss sarp_phasegen_inv wn=1u wp=1.9u ng=2
 
 * hld high to hold high, two stages, so that hold rises only after both main
 * gates are below threshold
-* The hold gap binds at fast. A shorter trk to hld also delays the gates' fall
-* after hld, so xhd2 has a longer NMOS to keep the gap near 120 ps. Each
-* 0.05 um moves it about 8 ps at fast and 20 ps at slow. xhd1 keeps 0.6 um
+* The hold gap binds at fast on the schematic and at slow_cold with the
+* extracted pair, whose release path carries twice the estimated wiring, so
+* xhd2 has a longer NMOS. Each 0.05 um moves the gap about 8 ps at fast and
+* 20 ps at slow. xhd1 keeps 0.6 um
 * because hld's sharp edges already put the largest charge dump of the chain
 * on its inner node.
 xhd1 hld hd1 vdd vss sarp_phasegen_delay
 * hd is the upper input of xholdg, kicked up as nhold rises, so its stage
 * has the stronger output, as xtd has
-xhd2 hd1 hd vdd vss sarp_phasegen_delay nlen=0.85u wn=0.45u wp=0.9u
+xhd2 hd1 hd vdd vss sarp_phasegen_delay nlen=0.95u wn=0.45u wp=0.9u
 
 * hold output, 70 ps edges into 55 fF
 * hold falls straight from h, so it drops with hld.
