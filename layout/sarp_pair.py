@@ -86,7 +86,7 @@ ROWS = [
                ("xgpre", "guard", "trk", "vdd"), ("xtgbn", "vin", "guard", "cbb"),
                ("jumper", "vin"), ("xtgln", "lift", "guard", "cbb"), ("jumper", "lift"),
                ("xtglt", "lift", "trk", "cbb"),
-               ("xcbd", "vss", "trk_b", "cbb"), ("jumper", "cbb")]),
+               ("xcbd", "vss", "trk_b", "cbb")]),
     dict(name="bootstrap p", flip=True, side=[
         ("gap", 1.0),
         ("well", "gate", [("xprot", "pmid", "guard", "gate"), ("tie", "gate", "back")]),
@@ -128,7 +128,7 @@ ROWS = [
 # between vss and rel, away from the phases that fall at the end of track,
 # because every kick below VSS there lands across xcbd and xtglp.
 CHANNELS = [
-    ["vss", "gdmid_p gmid_p guard_p lift_p cbb_p", "inp", "inn", "gdmid_n gmid_n guard_n lift_n cbb_n"],
+    ["vss", "gdmid_p gmid_p guard_p lift_p", "inp", "inn", "gdmid_n gmid_n guard_n lift_n"],
     ["vss", "cbb", "rel", "pre inp inn", "guard_p", "gate_p", "botp", "botn", "gate_n", "guard_n",
      "vdd", "trk", "lift", "hld_b", "trk_b", "rel_b", "pre_b"],
     ["gate relm", "pmid", "cbt", "cbb", "vdd"],
