@@ -23,7 +23,7 @@ rules: layout
 
 # The shortest bench of each block at the crossings of the specification's
 # ranges, once, outside CI
-crossings: benches
+crossings: benches layout
 	signoff run crossings/sarp_crossings.toml
 
 # Decks that a script writes

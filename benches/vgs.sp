@@ -21,7 +21,11 @@ save v(inp) v(inn) v(botp) v(botn) v(xdut.xpair.xbsp.gate) v(xdut.xpair.xbsn.gat
 * The gates in the extracted pair, which signoff does not rename below the
 * deck's own instances. ngspice skips whichever pair of names is absent.
 save v(xdut.xpair.xbsp_gate) v(xdut.xpair.xbsn_gate)
-tran 20p 842n
+* The run starts from uic, a power-up with every node at 0 V, and not from an
+* operating point: with CB's top left floating (the planted guard-gate fault)
+* the operating point does not converge at slow_cold. CB is charged in the
+* first precharge, 10 ns before the first sample, which the post leaves out.
+tran 20p 842n uic
 write vgs.raw
 .endc
 .end

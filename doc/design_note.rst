@@ -214,6 +214,21 @@ high, and "power-up" the supply ramp.
 
 .. include:: stress_typical.rst
 
+Stress figures and the time step
+--------------------------------
+
+The edge kicks that set most lv margins last 20 to 30 ps, and at reltol 1e-4
+with ngspice's default trtol the stress bench stepped over their peaks and read
+them up to 8 mV low. The stress bench therefore runs at reltol 1e-6 and
+trtol 1, and the function bench at trtol 1. To show that the figure no longer
+moves, the worst phase generator node (``hld``, lifted above VDD before it
+falls at slow_cold) was rerun on a copy of ``benches/stress.sp`` with
+``tran 20p 250n 0 1p uic`` and only the phase generator's nodes saved, through
+``signoff sim`` at ``--corner slow_cold``. It read 14.1 mV of margin against
+14.2 mV from the bench, and a full-length run at reltol 1e-5 with a 2 ps step
+read 14.4 mV (schematic). The note "Stress peaks read low at the bench's time
+step" has the table of settings.
+
 Bootstrap capacitor
 -------------------
 
@@ -283,18 +298,26 @@ plate 100 mV above VDD, past the reset PMOS's rating.
 
 ``sarp_bpswitch`` therefore has two PMOS switches. The strong one (60 um) is on
 from the clock's rising edge until ``rst`` falls about 2.1 ns into track, after
-precharge and lift are over. The weak one (8 um, about 240 ohm) stays on until
-``smp`` falls, returns the strong switch's charge to VDD in the 5.8 ns left (2.8 ns
-at slow), and alone sets the sampling instant and the pedestal. Each has a driver
-of three inverters, so the PMOS is on while its phase is high. With the 8 um weak
-switch the pedestal over 30 seeds is 387 uV mean and 179 uV sigma, so mean plus
-3 sigma is 0.92 mV, and the surge stays at 53 mV above VDD at typical and 92 mV
-at slow (both from ``signoff run signoff/sarp.toml``, schematic).
+precharge and lift are over. The weak path stays on until ``smp`` falls,
+returns the strong switch's charge to VDD in the time left (2.8 ns at slow),
+and alone sets the sampling instant and the pedestal. Each switch has a driver
+of three inverters, so the PMOS is on while its phase is high.
 
-The weak switch has a cost in noise. The kit's lv PMOS model scales its thermal
-noise by 1.85 (its FNTO parameter), so the more of the sampling loop's
-resistance sits in the weak switch, the further the sampled noise rises above
-kT/C (``doc/notes/noise-over-ktc.rst``).
+The weak path is a 16 um lv PMOS behind a 500 ohm rppd resistor. The kit's lv
+PMOS model scales its thermal noise by 1.85 (its FNTO parameter), and at the
+sampling instant the weak path carries most of the loop's resistance, so a
+PMOS alone (8 um, about 240 ohm) put the sampled noise at 140 uV at fast,
+125 C. The resistor now takes most of the resistance and makes only 4kTR,
+while the PMOS keeps about 90 ohm and sees only a few mV, which keeps it linear.
+A thick-oxide PMOS, whose model has no excess noise, was tried first. With only
+about 0.35 V of overdrive at slow_cold its resistance moved with the top plate's
+excursion, and SFDR fell to 51 dB there. The notes "Sampled noise above kT/C"
+and "Thick-oxide weak switch nonlinear at slow_cold" give the figures.
+
+The strong driver's last NMOS is only 1 um, so the strong switch turns on over
+about 250 ps. Its gate edge couples into the top plate before the channel
+forms, and when that edge was fast it pulled the top plate, and with it the
+bottom plate that floats before precharge, 0.1 V below VSS.
 
 Phases
 ------

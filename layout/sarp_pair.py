@@ -121,16 +121,21 @@ ROWS = [
 # Names on one track share it and must not overlap; a plain side net stands
 # for both sides' copies. The outer channels start and end on the tie ring.
 # The two sides' copies of a net that crosses the centre lie in mirror order
-# (guard_p, gate_p, botp, botn, gate_n, guard_n), so that each couples to the
-# same neighbours.
+# (gate_p, guard_p, botp, botn, guard_n, gate_n), so that each couples to
+# similar neighbours.
 # Nets of the row below lie low in a channel, those of the row above high,
 # and no two nets that switch together lie side by side. CB's bottom lies
 # between vss and rel, away from the phases that fall at the end of track,
-# because every kick below VSS there lands across xcbd and xtglp.
+# because every kick below VSS there lands across xcbd and xtglp. The lift
+# and the guard float between pre falling and trk rising, so neither lies
+# beside pre or trk: the lift lies between vdd and trk_b, whose fall only
+# helps it down, and each guard between its gate and its bottom plate. With
+# the lift beside trk and hld_b and a guard beside pre, the wiring kicked the
+# lift 0.1 V above VDD and the guard 80 mV below VSS at that instant.
 CHANNELS = [
     ["vss", "gdmid_p gmid_p guard_p lift_p", "inp", "inn", "gdmid_n gmid_n guard_n lift_n"],
-    ["vss", "cbb", "rel", "pre inp inn", "guard_p", "gate_p", "botp", "botn", "gate_n", "guard_n",
-     "vdd", "trk", "lift", "hld_b", "trk_b", "rel_b", "pre_b"],
+    ["vss", "cbb", "rel", "pre inp inn", "gate_p", "guard_p", "botp", "botn", "guard_n", "gate_n",
+     "trk", "vdd", "lift", "trk_b", "hld_b", "rel_b", "pre_b"],
     ["gate relm", "pmid", "cbt", "cbb", "vdd"],
     ["drvw_p", "topw_p", "topp topn", "topw_n", "drvw_n", "drvs", "ss2 sw2", "ss1 sw1", "rst", "smp"],
     ["vss"],

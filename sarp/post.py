@@ -116,7 +116,9 @@ def sfdr100(run):
 def vgs(run):
     names = ["v(inp)", "v(inn)", "v(botp)", "v(botn)", "v(xdut.xpair.xbsp.gate)", "v(xdut.xpair.xbsn.gate)", "v(xdut.smp)"]
     data = run.raw("vgs.raw", names)
-    instants = _count(samples.edges(data["time"], data["v(xdut.smp)"], run.vdd / 2, rising=False), 42, "vgs")
+    # The first edge follows the power-up from uic, with CB charged by one
+    # precharge from 0 V, and is left out as in pair_vgs.
+    instants = _count(samples.edges(data["time"], data["v(xdut.smp)"], run.vdd / 2, rising=False), 42, "vgs")[1:]
     values, inputs = main_vgs(data, instants, "v(xdut.xpair.xbs{side}.gate)")
     least = int(np.argmin(values))
     _print("ratio_min", values[least] / run.vdd)

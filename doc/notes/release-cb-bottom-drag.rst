@@ -1,0 +1,40 @@
+CB's bottom dragged below VSS at release, pair extracted
+========================================================
+
+With the pair extracted, the stress bench at fast put CB's bottom about 0.2 V
+below VSS for some 100 ps after ``rel`` rises: ``xcbd``'s VGS reached 1.54 V,
+121 mV past the lv rating (``signoff run signoff/sarp.toml``, the stress
+bench's release at 415.6 ns). On the schematic the same edge stayed inside the
+rating.
+
+Cause: ``xgdhv`` and ``xgdlv`` pull the gate down while the lift node is still
+low, so ``xlift`` still joins CB's top to the gate and CB follows the gate
+down. ``xcbd`` and ``xtglp`` hold CB's bottom at VSS only once ``trk_b`` is
+high and they conduct, and by then CB has been pulled down by as much as its
+top fell. The extraction put two to four times the estimated wiring on the
+gate, CB's bottom and ``rel`` (18, 28 and 10 fF), and the release devices were
+made larger to keep ``hold`` 100 ps behind the gates at slow_cold
+(``hold_gap``), which made the gate fall faster against the lift.
+
+Three attempts, each on the extracted netlist of the pair with the devices
+changed in place, and each run with the stress bench at fast and the function
+bench at slow_cold and fast for the hold gap:
+
+1. Larger release devices (``xrelp1`` and ``xrelp2`` five times, ``xreln2``
+   3.3 times, ``xcbd`` five times, ``xgdhv`` and ``xgdlv`` twice), so that
+   ``rel`` trips and CB's bottom is held sooner: lv margin -112 mV at fast,
+   CB's bottom still dragged below VSS.
+2. An NMOS clamp from CB's bottom to VSS gated by ``rel``, 2 um and 4 um: the
+   drag was gone, but the margin was -76 mV at fast on the strong top-plate
+   switch, and the hold gap at slow_cold fell to 63 and 23 ps (row: at least
+   100 ps).
+3. ``xtgln`` cut from the lift in hold by an NMOS gated by ``hld_b``, and the
+   gate pull-down waiting for the lift to rise: the worst lv margin was
+   -26 mV at fast, but the hold gap went to -180 ps at slow_cold and -4 ps at
+   fast. Without the lift capacitor of the time (since removed) it gave
+   -52 mV at fast and -93 ps at slow_cold.
+
+The release that keeps CB's bottom above VSS first turns the lift off and
+only then pulls the gate down, and at slow_cold that sequence does not fit
+between ``hld`` and the hold rise that the hold window (``phase_hold``, 8.5 ns)
+leaves. The case stays open in the pending list under ``lv_stress``.
