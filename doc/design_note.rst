@@ -37,7 +37,8 @@ bottom is below about 0.35 V does the release gate (``rel``) pull the gate and
 the guard to VSS through thick-oxide protection devices. ``xrech`` then
 recharges CB to VDD. This ordering is what keeps every thin-oxide device of the
 lift path within VDD+0.1 V. An earlier version pulled CB's bottom down at once
-and put 1.65 V on the input gate (``doc/notes``).
+and put 1.65 V on the input gate (the note "Input gate overstressed at hold
+entry").
 
 .. list-table:: Devices of sarp_bootstrap
    :header-rows: 1
@@ -90,7 +91,7 @@ and put 1.65 V on the input gate (``doc/notes``).
    * - xgdhv, xgdlv
      - M11, M12
      - hv, lv NMOS
-     - 8/0.45, 4/0.13
+     - 16/0.45, 8/0.13
      - protected gate pull-down
    * - xgrhv, xgrp, xgrh
      - M9, M10
@@ -336,23 +337,23 @@ first.
    * - Interval
      - Value
    * - hold low to pre high
-     - 225 ps
+     - 220 ps
    * - precharge width
-     - 1.40 ns
+     - 1.39 ns
    * - pre low to trk high
-     - 223 ps
+     - 179 ps
    * - track window
-     - 8.16 ns
+     - 8.19 ns
    * - rst low after trk high
      - 2.11 ns
    * - smp low before trk low
-     - 295 ps
+     - 274 ps
    * - trk low to hld high
-     - 272 ps
+     - 189 ps
    * - hld high to hold high
-     - 640 ps
+     - 689 ps
    * - hold window
-     - 9.08 ns
+     - 9.14 ns
 
 Layout
 ------

@@ -150,7 +150,8 @@ Review of the first circuit
 
 The landed first circuit was read as netlists and waveforms and rerun at every
 corner. Findings 11 to 14 came from that review. Findings 15 to 17 were found
-while repairing them and are kept here with the same columns.
+while repairing them, and 18 to 21 once the pair was drawn and extracted; they
+are kept here with the same columns.
 
 .. list-table::
    :header-rows: 1
@@ -221,6 +222,42 @@ while repairing them and are kept here with the same columns.
      - The lift node floats for about 100 ps at the clock's rising edge,
        between xlifth off and xliftp on, and rose 76 mV above VDD at fast.
      - moderate
-     - A 60 fF NMOS capacitor from the lift node to CB's bottom, which is held
-       at VSS there.
+     - On the schematic, a 60 fF NMOS capacitor from the lift node to CB's
+       bottom. It was removed once the pair was extracted, because it delayed
+       the release (finding 18); the edge no longer sets the worst margin.
      - ``lv_stress`` at fast
+   * - 18
+     - With the pair extracted, the release path carried two to four times
+       its estimated wiring, the gates fell after ``hold`` rose (-542 ps at
+       slow_cold), and the CDAC stand-in pulled bottom plates whose switch
+       was still on.
+     - serious
+     - Larger pull-down and release devices (xgdhv 16 um, xgdlv 8 um,
+       xrelp1 and xrelp2 3 um), no capacitor on the lift node, and a longer
+       last delay stage before ``hold`` (xhd2).
+     - ``hold_gap``, ``cdac_top``, ``phase_hold``
+   * - 19
+     - With the pair extracted, the lift node and the guard, which float
+       between ``pre`` falling and ``trk`` rising, were kicked apart by the
+       tracks of ``trk`` and ``pre`` beside them: xguard 103 mV past its
+       rating at slow_cold.
+     - serious
+     - The channel's tracks were reordered so that neither node lies beside
+       ``pre`` or ``trk``.
+     - ``lv_stress`` at every corner
+   * - 20
+     - With the pair extracted, CB's bottom is dragged about 0.2 V below VSS
+       at the release, because the gate pull-down acts while xlift still
+       joins CB's top to the gate.
+     - serious
+     - Open: three attempts either kept the drag or cost the hold gap at
+       slow_cold. The row stays in the pending list with its figure.
+     - ``lv_stress`` (pending)
+   * - 21
+     - Under the planted guard-gate fault CB's top has no DC path, and the vgs
+       bench found no operating point at slow_cold, so the fault counted as an
+       error and not as caught.
+     - moderate
+     - The vgs bench starts from a power-up (uic) and leaves out its first
+       sample.
+     - ``fault_guard_gate``

@@ -128,14 +128,16 @@ ROWS = [
 # between vss and rel, away from the phases that fall at the end of track,
 # because every kick below VSS there lands across xcbd and xtglp. The lift
 # and the guard float between pre falling and trk rising, so neither lies
-# beside pre or trk: the lift lies between vdd and trk_b, whose fall only
-# helps it down, and each guard between its gate and its bottom plate. With
-# the lift beside trk and hld_b and a guard beside pre, the wiring kicked the
-# lift 0.1 V above VDD and the guard 80 mV below VSS at that instant.
+# beside pre or trk: the lift lies between vdd and hld_b, which is still at
+# that instant and whose fall in hold helps the lift down with CB's bottom,
+# and each guard between its gate and its bottom plate. With the lift beside
+# trk and a guard beside pre, the wiring kicked the lift 0.1 V above VDD and
+# the guard 80 mV below VSS at that instant. Beside trk_b instead of hld_b,
+# the lift slowed the release by 46 ps at slow_cold.
 CHANNELS = [
     ["vss", "gdmid_p gmid_p guard_p lift_p", "inp", "inn", "gdmid_n gmid_n guard_n lift_n"],
     ["vss", "cbb", "rel", "pre inp inn", "gate_p", "guard_p", "botp", "botn", "guard_n", "gate_n",
-     "trk", "vdd", "lift", "trk_b", "hld_b", "rel_b", "pre_b"],
+     "trk", "vdd", "lift", "hld_b", "trk_b", "rel_b", "pre_b"],
     ["gate relm", "pmid", "cbt", "cbb", "vdd"],
     ["drvw_p", "topw_p", "topp topn", "topw_n", "drvw_n", "drvs", "ss2 sw2", "ss1 sw1", "rst", "smp"],
     ["vss"],

@@ -158,7 +158,7 @@ xhldb hldp hld_b vdd vss sarp_phasegen_inv wn=1u wp=1.9u ng=2
 xhd1 hld hd1 vdd vss sarp_phasegen_delay
 * hd is the upper input of xholdg, kicked up as nhold rises, so its stage
 * has the stronger output, as xtd has
-xhd2 hd1 hd vdd vss sarp_phasegen_delay nlen=0.95u wn=0.45u wp=0.9u
+xhd2 hd1 hd vdd vss sarp_phasegen_delay nlen=1.0u wn=0.45u wp=0.9u
 
 * hold output, 70 ps edges into 55 fF
 * hold falls straight from h, so it drops with hld.
