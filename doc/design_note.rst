@@ -211,7 +211,11 @@ to ``sg13_hv``:
 The table below gives each device's largest VGS / VGD / VDS in each phase,
 from the stress bench at typical. Columns are the phases by the state of
 ``pre``, ``trk`` and ``hld``. "edges" holds the instants when none of them is
-high, and "power-up" the supply ramp.
+high, and "power-up" the supply ramp. The table comes from a run of the whole
+front end with the pair's schematic. Its worst lv figure, ``xtgbp``'s VGS of
+1.32 V in the hold column, 24 mV past the rating, is the release drag of CB's
+bottom that the section Layout describes; with the pair extracted it reaches
+124 mV at fast.
 
 .. include:: stress_typical.rst
 
@@ -390,19 +394,23 @@ resistors are mirror images with the same orientation and the same neighbours.
 The inner head of each goes down to its ``topw`` track, and the outer head to
 its top plate, which runs out to the strong switch and the port. They lie over
 the substrate, outside every well, so their body is VSS as in the netlist.
-``xliftc`` sits at the outer end of the bootstrap NMOS row. Its source and drain
-are both CB's bottom but face opposite channels, so a Metal3 column beside it
-joins them.
 
 The inner halves turn their gate contacts to the centre line, so that no gate
 contact lies beside the other side's half. With every contact turned outwards,
 the n side's weak-switch drive lay beside the p side's top plate, and the
 pedestal's mean over 30 seeds rose by about 340 uV to a mean plus 3 sigma of
-1.08 mV. With the contacts turned in, the pedestal bench gave 185 to 851 uV
-with the earlier 8 um weak switch. With the 16 um switch behind its resistor,
-the 30 seeds of ``signoff sim signoff/sarp.toml pedestal --corner typical`` on
-the extracted pair lie between 49 and 252 uV with a sigma of 48 uV, so the mean
-plus and minus 3 sigma spans 14 to 303 uV.
+1.08 mV. With the contacts turned in and the present weak path, the 30 seeds
+of the pedestal bench in run R4 of the README (``signoff run signoff/sarp.toml``) on the extracted pair give a mean plus and minus
+3 sigma of -33 to 329 uV (mean 148 uV, sigma 60 uV).
+
+Within a channel no two nets that switch together lie side by side, and the
+nodes that float for a moment lie beside quiet ones. The lift node and the
+guard both float between ``pre`` falling and ``trk`` rising. With the lift's
+track beside ``trk`` and ``hld_b``, and the p side's guard beside ``pre``, the
+wiring kicked them 0.19 V apart at that instant, 103 mV past ``xguard``'s
+rating at slow_cold. The lift now lies between ``vdd`` and ``hld_b``, which is
+still at that instant, and each guard between its gate and its bottom plate
+(the note "Lift and guard kicked by the phase tracks, pair extracted").
 
 The wells follow the source-tied bulks:
 
@@ -428,17 +436,14 @@ an N+ area is farther than about 6 um from it, so the ring alone meets the
 Each device is drawn from one table of names and sizes at the top of the
 script, and the rows and tracks are placed from it. A new size or kind of device
 is therefore a one-line change there. The weak switch as a thick-oxide 30 um
-PMOS in eight fingers was drawn that way, and passed DRC and LVS. So did a
-trial with ``xrelp1`` and ``xrelp2`` at 2 um and ``xgdhv`` and ``xgdlv`` at
-16 um and 8 um, with the netlist changed to match, which also passed our own
-rules. With the present finger counts the pair grew 2 um in height, and with
-twice the fingers 8.6 um in width. The trial was not kept.
+PMOS in eight fingers was drawn that way, and passed DRC and LVS, and so did
+the release devices at their present sizes.
 
 Note that Magic's technology for the kit extracts no capacitance between an
 n-well and the substrate. The wells on ``gate`` (31 um2) and ``cbt`` (27 um2)
 each add roughly 3 fF that neither the extracted pair nor the schematic carries.
 
-.. list-table:: Checks of the drawn pair, from signoff run signoff/sarp_pair.toml
+.. list-table:: Checks of the drawn pair, from signoff run signoff/sarp_pair.toml (SIGNOFF PASS)
    :header-rows: 1
 
    * - Check
@@ -446,28 +451,30 @@ each add roughly 3 fF that neither the extracted pair nor the schematic carries.
      - Time
    * - DRC, the kit's KLayout deck
      - no violation
-     - 9 s
+     - 5 s
    * - LVS, Magic and netgen
-     - 104 devices and 15 ports match
+     - 102 devices and 15 ports match
      - 1 s
    * - extraction, capacitance only
-     - 391 fF of wiring
+     - 392.6 fF of wiring
      - 1 s
    * - area
-     - 7320 um2, 145.1 um by 50.5 um
+     - 7422.7 um2, 147.1 um by 50.5 um
      -
    * - pair_vgs, the pair alone
-     - 0.886 VDD at typical, least 0.873 VDD at fast
-     - 30 s a corner
+     - 0.880 VDD at typical, least 0.867 VDD at fast
+     - 21 s for four corners
    * - fault_tie_ring, the pair without its tie ring
      - caught, ``make rules`` reports LU.b
-     - 4 s
+     - 2 s
 
 The function bench at typical reads almost the same with the pair extracted as
 with its schematic, except for the release. The schematic column is the pair's
-netlist with no wire load inside it, run with ``--schematic``.
+netlist with no wire load inside it, run with ``signoff sim signoff/sarp.toml
+function --corner typical --schematic``, and the extracted column comes from
+run R4 of the README (``signoff run signoff/sarp.toml``).
 
-.. list-table:: Function bench at typical, signoff sim signoff/sarp.toml function --corner typical
+.. list-table:: Function bench at typical
    :header-rows: 1
 
    * - Figure
@@ -475,7 +482,7 @@ netlist with no wire load inside it, run with ``--schematic``.
      - Extracted pair
    * - error_uv
      - 34.3
-     - 36.9
+     - 36.6
    * - gain
      - -0.949
      - -0.933
@@ -483,29 +490,39 @@ netlist with no wire load inside it, run with ``--schematic``.
      - 0.000
      - 0.190
    * - hold_margin_ps
-     - 214
-     - -294
+     - 407
+     - 211
    * - cbb_pre_mv
-     - 4.1
-     - 5.0
+     - 3.8
+     - 3.5
 
-The gain is 1.7 % lower with the pair extracted. Each top plate carries 12.5 fF
-of wiring, and the weak switch's drain ``topw``, which the resistor keeps joined
-to the plate in hold, carries another 7.4 fF. The release is the real
-difference. The extraction puts two to four times the capacitance that was
+The gain is 1.7 % lower with the pair extracted. Each top plate carries
+12.5 fF of wiring, and the weak switch's drain ``topw``, which the resistor
+keeps joined to the plate in hold, carries another 7.4 fF. The release is the
+real difference. The extraction put two to four times the capacitance that was
 estimated before the pair was drawn on the release path (CB's bottom 28 fF
 against 7 fF, the gate 18 fF against 10 fF, ``rel`` 10 fF against none), so
-CB's bottom and then the gate fall later, and ``hold`` rises before both gates
-are below 0.5 V. The margin at typical was -192 ps before ``xliftc`` was added
-and is -294 ps with it drawn. Two more delay stages before ``hold`` in
-``sarp_phasegen`` brought the margin at slow_cold from -478 ps to +91 ps in a
-trial run that was not kept, because they also shorten the hold window, which
-is already short at slow.
+CB's bottom and then the gate fell later, and ``hold`` rose before both gates
+were below 0.5 V: -542 ps at slow_cold at first. The pull-down and the
+release grew (``xgdhv`` 16 um, ``xgdlv`` 8 um, ``xrelp1`` and ``xrelp2``
+3 um), the capacitor on the lift node went, and the last delay stage before
+``hold`` (``xhd2`` in ``sarp_phasegen``) is longer. The hold margin is now
+112.6 ps at slow_cold, its worst corner, and 210.6 ps at typical (run R4 of the README (``signoff run signoff/sarp.toml``)).
+
+The faster release has a cost that is still open. The gate now falls while
+``xlift`` still joins CB's top to it, and CB's bottom is dragged about 0.2 V
+below VSS before ``xcbd`` holds it, which puts ``xcbd``, ``xtglp`` and
+``xtgbp`` up to 124 mV at fast past their rating. Three attempts at a release that turns
+the lift off first either kept the drag or cost the hold gap at slow_cold (the
+note "CB's bottom dragged below VSS at release, pair extracted"), and
+``lv_stress`` stays in the pending list.
 
 Note that Magic, as signoff runs it on the flattened layout, gives a MOS whose
 source and drain are one net the whole Metal1 area and perimeter of that net as
-its source junction. For ``xliftc`` that is 10.5 um2 and 87 um on CB's bottom,
-where the drawn source has 0.68 um2 and 4.7 um. With these two values put right
-by hand in a copy of the extracted netlist, the function bench at typical gave
-a hold margin of -271 ps instead of -294 ps, and its other figures moved by
-less than 0.2 mV.
+its source junction. For ``xliftc``, while it was drawn, that was 10.5 um2 and
+87 um on CB's bottom, where the drawn source had 0.68 um2 and 4.7 um. With
+these two values put right by hand in a copy of the extracted netlist, the
+function bench at typical gave a hold margin 23 ps larger, and its other
+figures moved by less than 0.2 mV. No device of the pair as it is now has its
+source and drain on one net, except the dummies, whose three terminals are on
+a supply.

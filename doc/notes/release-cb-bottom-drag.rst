@@ -1,11 +1,14 @@
 CB's bottom dragged below VSS at release, pair extracted
 ========================================================
 
-With the pair extracted, the stress bench at fast put CB's bottom about 0.2 V
-below VSS for some 100 ps after ``rel`` rises: ``xcbd``'s VGS reached 1.54 V,
-121 mV past the lv rating (``signoff run signoff/sarp.toml``, the stress
-bench's release at 415.6 ns). On the schematic the same edge stayed inside the
-rating.
+With the pair extracted, the stress bench at fast puts CB's bottom about 0.2 V
+below VSS for some 100 ps after ``rel`` rises: ``xcbd``'s VGS reaches 1.54 V,
+124 mV past the lv rating (run R4 of the README, ``signoff run
+signoff/sarp.toml``, the stress bench's release at 415.6 ns). The worst lv
+figure of every corner and every crossing is this edge. With the release
+devices at their present sizes the pair's schematic shows it too, 24 mV past
+the rating at typical (``xtgbp``); with the smaller release devices of the
+first circuit it stayed inside.
 
 Cause: ``xgdhv`` and ``xgdlv`` pull the gate down while the lift node is still
 low, so ``xlift`` still joins CB's top to the gate and CB follows the gate

@@ -22,44 +22,50 @@ inn --25 ohm-->|--> sarp_bootstrap (N) --> botn ==sarp_caparray== topn <-- sarp_
 
 ## Results
 
-Every figure below comes from `signoff run signoff/sarp.toml` (the CI job)
-with the matched pair (`sarp_pair`) **extracted** from its layout, capacitance
-only, and the phase generator and the arrays as **schematics** with estimated
-wire loads. signoff prints such a run's rows as "on the schematic", because
-some of its cells are. "Worst" is the worst corner of the run, and the last
-column gives the worst figure of the run on the schematic alone, before the
-pair was drawn. Rows not met are listed in `signoff/pending` with their
-reason. The settling figure is from `signoff sim` after the bench's steps were
-moved clear of the read window at slow.
+Every figure of the front end below comes from one `signoff run
+signoff/sarp.toml` (run R4 below) with the matched pair (`sarp_pair`)
+**extracted** from its layout, capacitance only, inside the whole front end.
+The phase generator and the arrays stay **schematics** with estimated wire
+loads, so signoff prints such rows as "on the schematic". The phase rows
+(`phase_*`) come from the phase generator's own bench and are **schematic**
+figures. "Worst" is the worst corner of the run. Rows not met are listed in
+`signoff/pending` with their reason, and the run ends in `SIGNOFF OPEN`
+because every failure there is on that list.
 
-| Row | Limit | Typical | Worst (corner) | Schematic worst | Status |
+| Row | Limit | Typical | Worst (corner) | From | Status |
 |---|---|---|---|---|---|
-| function_typical | at most 1000 uV | 37.9 uV | 37.9 uV (typical only) | 35.7 uV | met |
-| function | at most 1000 uV | 37.9 uV | 109.0 uV (fast) | 105.6 uV (fast) | met |
-| startup | at most 3 cycles | 0 | 0 (every corner) | 0 | met |
-| sfdr | at least 66 dB | 85.4 dB | 75.6 dB (slow) | 83.9 dB (fast) | met |
-| vgs_track | at least 0.85 VDD | 0.877 VDD | 0.864 VDD (fast) | 0.896 VDD (fast) | met |
-| settling | at most 200 uV, slow corner | | 2.9 uV (slow) | 193.0 uV (slow) | met |
-| lv_stress | at least 0 mV | -65.0 mV | -88.9 mV (fast) | -6.7 mV (fast) | pending |
-| hv_stress | at least 0 mV | 1127 mV | 936 mV (fast) | 833 mV (fast) | met |
-| noise (an estimate from .noise) | at most 125 uV at 125 C | 123.9 uV | 133.0 uV (fast) | 133.4 uV (fast) | pending |
-| pedestal | within 1000 uV, 3 sigma about the mean | 185 to 851 uV over 30 seeds | | -150 to 923 uV | met |
-| power | at most 250 uW, typical | 100.0 uW | | 85.7 uW | met |
+| function_typical | at most 1000 uV | 36.6 uV | 36.6 uV (typical only) | pair extracted | met |
+| function | at most 1000 uV | 36.6 uV | 107.8 uV (fast) | pair extracted | met |
+| startup | at most 3 cycles | 0 | 0 (every corner) | pair extracted | met |
+| sfdr | at least 66 dB | 85.2 dB | 76.9 dB (slow) | pair extracted | met |
+| vgs_track | at least 0.85 VDD | 0.873 VDD | 0.859 VDD (fast) | pair extracted | met |
+| settling | at most 200 uV, slow corner | | 1.4 uV (slow); end-of-track error 22.7 uV | pair extracted | met |
+| lv_stress | at least 0 mV | -79.9 mV | -123.7 mV (fast) | pair extracted | pending |
+| hv_stress | at least 0 mV | 1110 mV | 917 mV (fast) | pair extracted | met |
+| noise (an estimate from .noise) | at most 125 uV at 125 C | 111.7 uV | 116.2 uV (fast) | schematic (both sides' blocks) | met |
+| pedestal | within 1000 uV, 3 sigma about the mean | -33 to 329 uV over 30 seeds (mean 148, sigma 60) | | pair extracted | met |
+| power | at most 250 uW, typical | 100.6 uW | | pair extracted | met |
 | model_agreement | at most 3 dB | no model yet | | | pending |
-| feedthrough (stretch) | at most -66 dB | -89.9 dB | -86.3 dB (slow) | -135.8 dB (slow_cold) | met |
-| sfdr_100 (stretch) | at least 72 dB, typical | 75.8 dB | | 82.8 dB | met |
-| cdac_top (project) | at least 0 mV | -5.4 mV | -7.1 mV (slow_cold) | 17.9 mV (slow_cold) | pending |
-| hold_gap (project) | at least 100 ps | -192 ps | -542 ps (slow_cold) | 118 ps (fast) | pending |
-| cb_bottom_pre (project) | at most 50 mV | 3.9 mV | 5.0 mV (fast) | 4.7 mV (fast) | met |
-| top_over (project) | at most 80 mV | 73.2 mV | 126.3 mV (slow) | 92.4 mV (slow) | pending |
-| phase_hold_pre (project) | at least 100 ps | 225 ps | 149 ps (fast) | 149 ps (fast) | met |
-| phase_pre_trk (project) | at least 100 ps | 223 ps | 148 ps (fast) | 148 ps (fast) | met |
-| phase_lead (project) | 150 to 600 ps | 295 ps | 195 to 474 ps | 195 to 474 ps | met |
-| phase_trk_hld (project) | at least 100 ps | 272 ps | 181 ps (fast) | 181 ps (fast) | met |
-| phase_hold (project) | at least 8.5 ns | 9.08 ns | 8.45 ns (slow) | 8.45 ns (slow) | pending |
-| phase_rst (project) | at least 2 ns | 5.75 ns | 2.76 ns (slow) | 2.76 ns (slow) | met |
-| phase_power (project) | at most 50 uW, typical | 49.2 uW | | 49.2 uW | met |
-| phase_startup (project) | at most 0 periods | 0 | 0 (every corner) | 0 | met |
+| feedthrough (stretch) | at most -66 dB | -89.9 dB | -86.3 dB (slow) | pair extracted | met |
+| sfdr_100 (stretch) | at least 72 dB, typical | 75.3 dB | | pair extracted | met |
+| cdac_top (project) | at least 0 mV | 59.2 mV | 27.5 mV (slow) | pair extracted | met |
+| hold_gap (project) | at least 100 ps | 210.6 ps | 112.6 ps (slow_cold) | pair extracted | met |
+| cb_bottom_pre (project) | at most 50 mV | 3.5 mV | 4.6 mV (fast) | pair extracted | met |
+| top_over (project) | at most 80 mV | 27.2 mV | 29.9 mV (fast) | pair extracted | met |
+| phase_hold_pre (project) | at least 100 ps | 220 ps | 146 ps (fast) | schematic | met |
+| phase_pre_trk (project) | at least 100 ps | 179 ps | 121 ps (fast) | schematic | met |
+| phase_lead (project) | 150 to 600 ps | 274 ps | 181 to 434 ps | schematic | met |
+| phase_trk_hld (project) | at least 100 ps | 189 ps | 129 ps (fast) | schematic | met |
+| phase_hold (project) | at least 8.5 ns | 9.13 ns | 8.53 ns (slow) | schematic | met |
+| phase_rst (project) | at least 2 ns | 5.80 ns | 2.84 ns (slow) | schematic | met |
+| phase_power (project) | at most 50 uW, typical | 49.2 uW | | schematic | met |
+| phase_startup (project) | at most 0 periods | 0 | 0 (every corner) | schematic | met |
+
+`lv_stress` misses at every corner at the release, where CB's bottom is dragged
+about 0.2 V below VSS while the gate is pulled down. Three recorded attempts
+either kept the drag or cost the hold gap at slow_cold; the design note's
+section Layout and the note "CB's bottom dragged below VSS at release, pair
+extracted" give the figures. `model_agreement` waits for the real-number model.
 
 The drawn pair has its own configuration, `signoff/sarp_pair.toml`, which
 checks its layout with the kit's KLayout DRC deck and Magic and netgen LVS,
@@ -70,16 +76,35 @@ comes from its last run, `signoff run signoff/sarp_pair.toml`, which ended in
 | Check of sarp_pair | Result |
 |---|---|
 | DRC | no violation |
-| LVS | 104 devices and 15 ports match |
-| extraction | 391 fF of wiring, capacitance only |
-| area | 7320 um2 (145.1 um by 50.5 um) |
-| pair_vgs (project) | at least 0.85 VDD: 0.886 VDD at typical, 0.873 VDD at fast (worst) |
+| LVS | 102 devices and 15 ports match |
+| extraction | 392.2 fF of wiring, capacitance only |
+| area | 7422.7 um2 (147.1 um by 50.5 um) |
+| pair_vgs (project) | at least 0.85 VDD: 0.880 VDD at typical, 0.868 VDD at fast (worst), extracted |
 | fault_tie_ring | caught: without the tie ring, `make rules` reports LU.b |
 
-The rows of the front end above were run before the weak switch became a
-16 um PMOS behind a 500 ohm rppd and before xliftc was added, and have not
-been run in full since. The design note's Layout section gives the function
-bench at typical with the pair as it is now drawn.
+The planted fault of the front end, `fault_guard_gate`, ties the recharge
+device's gate to VDD in both the netlist and the layout script, so that LVS
+still matches. In run R4 it was caught by `vgs_track`: 0.007 VDD at slow_cold with the fault
+in, against 0.880 VDD without it.
+
+The crossings of the specification's ranges (fast and hot at both supplies,
+slow and cold at the high supply, and passives against transistors) are run
+once outside CI by `make crossings`; the record "Crossings of the
+specification's ranges" in `doc/` gives every figure.
+
+### Runs and times
+
+| Run | What | Wall time | CPU time (user) |
+|---|---|---|---|
+| R2, `signoff run signoff/sarp.toml` before the last layout change, on a machine shared with a few single runs | the front end, four corners, pair extracted, and the planted fault | 26.8 min | 169 min |
+| R4, `signoff run signoff/sarp.toml`, the run of the table above, sharing the 8 cores with X2 | the same | 46.0 min | 206 min |
+| X2, `make crossings`, sharing the 8 cores with R4 | six crossings, six benches | 32.9 min | 118 min |
+| `signoff run signoff/sarp_pair.toml` | DRC, LVS, extraction and pair_vgs of the pair | 24 s | 1.5 min |
+| CI, `bash .ci/run` on a clean clone | everything that `make check` runs | @@CIWALL@@ | @@CICPU@@ |
+
+CI runs `make check` (the tests, our own layout rules, then both sign-offs)
+on 8 cores. The CPU time is the figure to watch on a smaller machine: at 2
+cores the wall time is about the CPU time over 2.
 
 ## Commands
 
@@ -96,8 +121,8 @@ installs the Python packages first):
 sign-off needs it, so `make signoff` runs it first), `make rules` draws it and
 runs our own layout rule checks on it (see below), and `make layout-plot` renews its
 picture in `doc/plots/sarp_pair.png`. `make crossings` runs the shortest bench
-of each block at the crossings of the specification's ranges, outside CI
-(`doc/crossings.rst`). `make tables` sweeps the sizing tables from the kit
+of each block at the crossings of the specification's ranges, outside CI (the
+record "Crossings of the specification's ranges"). `make tables` sweeps the sizing tables from the kit
 models, and `python3 tools/cb_sweep.py --corner typical` repeats the CB sweep
 of the design note.
 
@@ -110,6 +135,8 @@ The project needs these on the machine:
   `SIGNOFF OPEN` means that everything that failed is listed in
   `signoff/pending`.
 - ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+- KLayout, Magic and netgen, which signoff runs on the drawn pair for DRC,
+  extraction and LVS.
 - Python 3.11 with the packages in `requirements.txt` (numpy, spicelib,
   matplotlib, pytest, klayout, gdstk), all from PyPI.
 
@@ -124,7 +151,7 @@ estimated wire loads outside the pair.
 
 | Block | Ports | Contents |
 |---|---|---|
-| sarp_bootstrap | vdd vss vin vout pre pre_b trk trk_b hld_b | main switch, CB (10 cap_cmim units), precharge pair, transmission gates, guard path, lift-node capacitor, protected pull-downs, release gate |
+| sarp_bootstrap | vdd vss vin vout pre pre_b trk trk_b hld_b | main switch, CB (10 cap_cmim units), precharge pair, transmission gates, guard path, lift-node pull-ups, protected pull-downs, release gate |
 | sarp_bpswitch | vdd vss top smp rst | weak PMOS (16 um, behind a 500 ohm rppd) and strong PMOS (60 um) from the top plate to VDD, each with a three-inverter driver |
 | sarp_phasegen | vdd vss clk pre pre_b trk trk_b smp rst hld hld_b hold | clock buffer, cross-coupled NOR pair, delay chains, output drivers |
 | sarp_caparray | top bot | 1 pF as 16 cap_cmim units of 6.4 um square; top is the MIM top plate |
@@ -155,13 +182,14 @@ and `hold` follows once both main gates are down.
 |---|---|---|
 | smp | clock rise | clock fall, first of all |
 | rst | with smp | about 2.1 ns after trk rises |
-| pre | 225 ps after hold falls | after six delay stages, 1.40 ns |
-| trk | 223 ps after pre falls | 295 ps after smp falls |
-| hld | 272 ps after trk falls | clock rise |
-| hold | two delay stages after hld (640 ps), once the gates are below 0.5 V | clock rise |
+| pre | 220 ps after hold falls | after six delay stages, 1.39 ns |
+| trk | 179 ps after pre falls | 274 ps after smp falls |
+| hld | 189 ps after trk falls | clock rise |
+| hold | two delay stages after hld (689 ps), once the gates are below 0.5 V | clock rise |
 
-The design note (`doc/design_note.rst`) gives the timing at typical, and the
-`phase_*` rows hold it at every corner.
+The figures are at typical, from the phases bench (schematic). The design note
+(section Phases) gives them in full, and the `phase_*` rows hold them at every
+corner.
 
 ## Benches
 
@@ -174,31 +202,28 @@ in hold, averaged over a twentieth of a period from a fifth of a period after
 `hold` rises (4 ns and 1 ns at 50 MS/s), as the SAR reads them. Figures that ngspice
 can't compute come from the `sarp` Python package (`python3 -m sarp.post BENCH`).
 
-| Bench | Stimulus | Figures | Run time at typical |
+| Bench | Stimulus | Figures | Time at typical |
 |---|---|---|---|
-| function | 8 differential DC levels over full scale, one a period | worst deviation from the best line (uV), gain, offset, hold_margin_ps, cbb_pre_mv | 45 s |
-| sfdr | coherent sine, 128 samples, fin = 63/128 fs | SFDR (dB) | 7 min |
-| sfdr100 | the same at 100 MS/s | SFDR (dB) | 9 min |
-| vgs | inp ramps 0 to VDD and inn VDD to 0 over 64 periods | least VGS at the sampling edge over VDD | 5 min |
-| settling | full-scale steps both ways in hold | error at the end of track, input-referred (uV) | 55 s |
-| stress | supply ramp, sine, both rails, rail-to-rail steps in hold | least lv and hv margin (mV), top plate above VDD, least top plate in hold | 2 min |
-| noise | .noise in a static precharge state at 125 C | sampled noise (uV, an estimate), kT/(Cs+Ctop) | 2 s |
-| pedestal | DC at +0.9 of full scale, 30 mismatch seeds | top-plate step across the smp edge (uV) | 2 min (30 seeds) |
-| power | full-scale sine near Nyquist, 10 periods | supply power (uW) | 1 min |
-| startup | supply ramp from 0 in 200 ns with the clock running | cycles to 1 mV of steady state | 75 s |
-| feedthrough | sine with the clock stopped in hold | held ripple over input (dB) | 55 s |
-| cdac | ten upward SAR bit trials for three inputs | top-plate margin below VDD (mV) | 30 s |
-| phases, phases_startup | the phase generator alone | phase intervals, power, periods to the right sequence | 70 s |
-| pair_vgs (signoff/sarp_pair.toml) | the pair alone, phases from kit inverters, inputs at VSS, VDD/2 and VDD | least VGS at the sampling edge over VDD | 30 s |
+| function | 8 differential DC levels over full scale, one a period, each step 1.5 ns before the clock rises | worst deviation from the best line (uV), gain, offset, hold_margin_ps, cbb_pre_mv | 4.1 min |
+| sfdr | coherent sine, 64 held samples after two warm-up periods, fin = 31/64 fs | SFDR (dB) | 18.6 min |
+| sfdr100 | the same at 100 MS/s | SFDR (dB) | 8.0 min |
+| vgs | from power-up, inp ramps 0 to VDD and inn VDD to 0 over 40 periods; the first sample is left out | least VGS at the sampling edge over VDD | 11.1 min |
+| settling | full-scale steps both ways, 1.5 ns before the clock rises | error against a sample three periods after each step (uV), and the end-of-track error | 2.8 min (slow) |
+| stress | supply ramp, sine, both rails, rail-to-rail steps in hold; reltol 1e-6, trtol 1 | least lv and hv margin (mV), top plate above VDD while rst is high, least top plate in hold | 21.5 min |
+| noise | .noise in the frozen state of the sampling instant (track, strong reset off, weak reset on, main gates pinned at their bootstrapped level from a transient) at 125 C; both sides are schematics | sampled noise (uV, an estimate), kT/(Cs+Ctop) | 2 s |
+| pedestal | DC at +0.9 of full scale, 30 mismatch seeds | held step across the smp edge, top - g bottom (uV) | 81 s a seed, 30 seeds |
+| power | full-scale sine near Nyquist, 10 periods | supply power (uW) | 2.1 min |
+| startup | supply ramp from 0 in 200 ns with the clock running | cycles to 1 mV of steady state | 4.8 min |
+| feedthrough | sine with the clock stopped in hold | held ripple over input (dB) | 1.7 min |
+| cdac | ten upward SAR bit trials for three inputs | top-plate margin below VDD (mV) | 1.0 min |
+| phases, phases_startup | the phase generator alone | phase intervals, power, periods to the right sequence | 1.3 min and 2.3 min |
+| pair_vgs (signoff/sarp_pair.toml) | the pair alone, phases from kit inverters, inputs at VSS, VDD/2 and VDD | least VGS at the sampling edge over VDD | 21 s for four corners |
 
-Run times in the table are from `signoff sim` at typical on the schematic, with
-one other run sharing the machine. The extracted pair roughly doubles them: the
-function bench takes 90 s at typical, and one SFDR run at slow took 19.7
-minutes of CPU time (26 minutes while other jobs shared the machine). That is
-above the 10 minutes at which the SFDR record was to drop to 64 samples
-(fin = 31/64 fs), and the record is still at 128 samples. The whole `signoff run` with the pair
-extracted took 43 minutes on 8 cores that other jobs shared (2581 s for the
-spec check), against 19 minutes on the schematic.
+The times are the wall time of the typical run of each bench in run R4, with
+the pair extracted and with the crossings (run X2) sharing the 8 cores, so
+each is about twice what it takes alone. Each ngspice run is single-threaded.
+The SFDR record has 64 samples because one 128-sample run with the pair
+extracted took 20 minutes of CPU time at slow.
 
 ## Layout rules of our own
 
@@ -243,7 +268,7 @@ On the pair as drawn every count is 0, and the farthest N+ Activ lies about
 6.3 um from the tie ring. The planted fault `fault_tie_ring` in
 `signoff/sarp_pair.toml` applies `tests/faults/tie_ring.patch`, which draws
 the pair without its ring, the only substrate tie it has. `make rules` then
-flags all 46 N+ areas of the pair under LU.b and fails, and the sign-off of
+flags all 44 N+ areas of the pair under LU.b and fails, and the sign-off of
 the pair counts the fault as caught.
 
 ## Where things are
@@ -251,12 +276,12 @@ the pair counts the fault as caught.
 | Folder | Contents |
 |---|---|
 | spice/ | the blocks |
-| layout/ | the script that draws sarp_pair, and the one that plots it |
+| layout/ | the script that draws sarp_pair, the one that plots it, and our own layout rule checks (LU.b and wide-line spacing) |
 | benches/ | the decks, their fixture, and the script that writes the cdac deck |
 | sarp/ | measurement code: raw files, spectrum, held samples, line fit, settling, stress, noise, power, and the bench posts |
-| tests/ | pytest tests of the measurement code, inputs in tests/cases/, and the planted layout fault in tests/faults/ |
-| layout/ | our own layout rule checks (LU.b and wide-line spacing) |
+| tests/ | pytest tests of the measurement code and the layout rules, inputs in tests/cases/, and the planted faults in tests/faults/ |
 | tables/ | sizing tables swept from the kit models and their scripts |
 | tools/ | the CB sweep and the generator of the design note's stress table |
-| doc/ | design note, design review, notes on design failures, plots |
+| doc/ | design note, design review, the crossings record, notes on design failures, plots |
 | signoff/ | the sign-off configurations (the front end, and the drawn pair alone), the locked limits and the pending list |
+| crossings/ | the configuration of the crossings, which CI does not run |
