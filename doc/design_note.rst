@@ -324,6 +324,58 @@ about 250 ps. Its gate edge couples into the top plate before the channel
 forms, and when that edge was fast it pulled the top plate, and with it the
 bottom plate that floats before precharge, 0.1 V below VSS.
 
+Pedestal and mismatch
+---------------------
+
+The pedestal row takes 30 mismatch seeds of the pedestal bench at typical with
+the pair extracted. In run R4 of the README they give a mean of 148 uV and a
+sigma of 60 uV, so the mean plus and minus 3 sigma spans -33 to 329 uV against
+the 1000 uV limit.
+
+To see which devices set it, the bench's deck from that run was rerun with the
+kit's mismatch left on for one group of devices only: the MOS of every other
+group carry ``mm_ok=0``, and the resistor and capacitor libraries are switched
+to their nominal sections unless the group is theirs. Each line below is 8 to
+24 seeds of ngspice on copies of the deck, read with the bench's own post
+(``python3 -m sarp.post pedestal``).
+
+.. list-table:: Pedestal spread by the devices whose mismatch is on, typical, pair extracted
+   :header-rows: 1
+
+   * - Mismatch on
+     - Seeds
+     - Sigma (uV)
+   * - none (all nominal)
+     - 1
+     - 0, pedestal 146.8 uV
+   * - the weak top-plate PMOS of both sides (``xweak``, four halves)
+     - 24
+     - 46.0
+   * - every other MOS of the pair
+     - 24
+     - 17.1
+   * - the resistors (the weak paths' rppd)
+     - 24
+     - 17.8
+   * - the capacitors (CB and both arrays)
+     - 8
+     - 4.0
+   * - the phase generator's MOS
+     - 8
+     - 2.0
+   * - the fixture's MOS (comparator and CDAC stand-ins)
+     - 8
+     - 0.1
+
+Their root sum of squares is 52 uV, against the 60 uV of the 30 seeds with
+all of them on; with 24 seeds a sigma is known to about 15 %. The weak
+switches' mismatch sets about three quarters of the variance: the weak switch
+alone sets the sampling instant, and part of its channel charge goes to the
+top plate as it turns off. Its resistor and the other devices of the pair add
+most of the rest. The mean, 147 uV, is the same with every device nominal, so it is not
+mismatch but a systematic difference between the sides of the extracted pair;
+where in the layout it comes from was not traced.
+
 Phases
 ------
 
