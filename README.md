@@ -102,11 +102,11 @@ specification's ranges" in `doc/` gives every figure.
 | R4, `signoff run signoff/sarp.toml`, the run of the table above, sharing the 8 cores with X2 | the same | 46.0 min | 206 min |
 | X2, `make crossings`, sharing the 8 cores with R4 | six crossings, six benches | 32.9 min | 118 min |
 | `signoff run signoff/sarp_pair.toml` | DRC, LVS, extraction and pair_vgs of the pair | 24 s | 1.5 min |
-| CI, `bash .ci/run` on a clean clone with an empty HOME, nothing else running | everything that `make check` runs; the front end ended in `SIGNOFF OPEN`, the pair in `SIGNOFF PASS` | 27.2 min | 179 min (and 0.8 min of system time) |
+| CI, `bash .ci/run` on a clean clone with an empty HOME, nothing else running, twice, on two commits that differ only in their docs | everything that `make check` runs; the front end ended in `SIGNOFF OPEN`, the pair in `SIGNOFF PASS` | 27.2 and 24.6 min | 179 and 159 min (and under 1 min of system time) |
 
 CI runs `make check` (the tests, our own layout rules, then both sign-offs)
 on 8 cores. The CPU time is the figure to watch on a smaller machine: at 2
-cores the wall time is about the CPU time over 2, about 90 minutes. The four
+cores the wall time is about the CPU time over 2, 80 to 90 minutes. The four
 stress runs (reltol 1e-6, about 12 minutes each with the pair extracted), the four SFDR runs and
 the 30 pedestal seeds take most of it. The user time of a run grows when other
 runs share the machine, as R4 shows.
