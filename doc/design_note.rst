@@ -452,8 +452,8 @@ contact lies beside the other side's half. With every contact turned outwards,
 the n side's weak-switch drive lay beside the p side's top plate, and the
 pedestal's mean over 30 seeds rose by about 340 uV to a mean plus 3 sigma of
 1.08 mV. With the contacts turned in and the present weak path, the 30 seeds
-of the pedestal bench in run R4 of the README (``signoff run signoff/sarp.toml``) on the extracted pair give a mean plus and minus
-3 sigma of -33 to 329 uV (mean 148 uV, sigma 60 uV).
+of the pedestal bench in run R4 of the README (``signoff run
+signoff/sarp.toml``) on the extracted pair give a mean plus and minus 3 sigma of -33 to 329 uV (mean 148 uV, sigma 60 uV).
 
 Within a channel no two nets that switch together lie side by side, and the
 nodes that float for a moment lie beside quiet ones. The lift node and the
@@ -508,13 +508,13 @@ each add roughly 3 fF that neither the extracted pair nor the schematic carries.
      - 102 devices and 15 ports match
      - 1 s
    * - extraction, capacitance only
-     - 392.6 fF of wiring
+     - 392.2 fF of wiring
      - 1 s
    * - area
      - 7422.7 um2, 147.1 um by 50.5 um
      -
    * - pair_vgs, the pair alone
-     - 0.880 VDD at typical, least 0.867 VDD at fast
+     - 0.880 VDD at typical, least 0.868 VDD at fast
      - 21 s for four corners
    * - fault_tie_ring, the pair without its tie ring
      - caught, ``make rules`` reports LU.b
@@ -559,7 +559,8 @@ were below 0.5 V: -542 ps at slow_cold at first. The pull-down and the
 release grew (``xgdhv`` 16 um, ``xgdlv`` 8 um, ``xrelp1`` and ``xrelp2``
 3 um), the capacitor on the lift node went, and the last delay stage before
 ``hold`` (``xhd2`` in ``sarp_phasegen``) is longer. The hold margin is now
-112.6 ps at slow_cold, its worst corner, and 210.6 ps at typical (run R4 of the README (``signoff run signoff/sarp.toml``)).
+112.6 ps at slow_cold, its worst corner, and 210.6 ps at typical, in run R4
+of the README (``signoff run signoff/sarp.toml``).
 
 The faster release has a cost that is still open. The gate now falls while
 ``xlift`` still joins CB's top to it, and CB's bottom is dragged about 0.2 V

@@ -11,10 +11,10 @@ the rating at typical (``xtgbp``); with the smaller release devices of the
 first circuit it stayed inside.
 
 Cause: ``xgdhv`` and ``xgdlv`` pull the gate down while the lift node is still
-low, so ``xlift`` still joins CB's top to the gate and CB follows the gate
-down. ``xcbd`` and ``xtglp`` hold CB's bottom at VSS only once ``trk_b`` is
-high and they conduct, and by then CB has been pulled down by as much as its
-top fell. The extraction put two to four times the estimated wiring on the
+low, so ``xlift`` still joins CB's top to the gate and CB's top follows the
+gate down. CB's bottom is then already near VSS, held only by ``xcbd`` (1 um)
+and the lift's transmission gate, which cannot return charge as fast as CB's
+top falls, so CB's bottom is pulled below VSS. The extraction put two to four times the estimated wiring on the
 gate, CB's bottom and ``rel`` (18, 28 and 10 fF), and the release devices were
 made larger to keep ``hold`` 100 ps behind the gates at slow_cold
 (``hold_gap``), which made the gate fall faster against the lift.
@@ -28,8 +28,9 @@ bench at slow_cold and fast for the hold gap:
    ``rel`` trips and CB's bottom is held sooner: lv margin -112 mV at fast,
    CB's bottom still dragged below VSS.
 2. An NMOS clamp from CB's bottom to VSS gated by ``rel``, 2 um and 4 um: the
-   drag was gone, but the margin was -76 mV at fast on the strong top-plate
-   switch, and the hold gap at slow_cold fell to 63 and 23 ps (row: at least
+   drag was gone, and the worst margin, -76 mV at fast, was then on ``xtgln``
+   and ``xguard`` at the start of track (the track coupling since fixed in the
+   layout), but the hold gap at slow_cold fell to 63 and 23 ps (row: at least
    100 ps).
 3. ``xtgln`` cut from the lift in hold by an NMOS gated by ``hld_b``, and the
    gate pull-down waiting for the lift to rise: the worst lv margin was
