@@ -2,10 +2,11 @@ PYTHON := python3
 TABLES_BUILD := build/tables
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff benches layout layout-plot tables clean-tables rules crossings
+.PHONY: check test signoff benches layout layout-plot tables clean-tables rules crossings fault-model model-sweeps
 
-# Tests, our own layout rules, then the sign-off of every configuration
-check: test rules signoff
+# Tests, our own layout rules, the planted CB fault against the model, then
+# the sign-off of every configuration
+check: test rules fault-model signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -20,6 +21,17 @@ signoff: benches layout
 # Our own LU.b and wide-line spacing checks on the drawn pair
 rules: layout
 	$(PYTHON) layout/rules.py build/gds/sarp_pair.gds --cell sarp_pair
+
+# The one-unit CB fault must move the model's fitted gate drive and its SFDR
+fault-model: benches
+	$(PYTHON) tests/fault_cb_model.py --build build/fault_model
+
+# SFDR of the model against input frequency and amplitude at each corner,
+# from the fits of the last sign-off run, outside CI
+MODEL_RUN ?= build/signoff/sarp
+MODEL_RUN_NAME ?= $(error name the run whose fits are used, e.g. MODEL_RUN_NAME=R5)
+model-sweeps:
+	$(PYTHON) tools/model_sweeps.py --run $(MODEL_RUN) --name $(MODEL_RUN_NAME)
 
 # The shortest bench of each block at the crossings of the specification's
 # ranges, once, outside CI

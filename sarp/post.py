@@ -60,7 +60,7 @@ def _count(values, expected, what):
     return values
 
 
-def _print(name, value, digits=6):
+def print_figure(name, value, digits=6):
     value = float(value)
     if not math.isfinite(value):
         raise MeasurementError(f"{name} is not finite")
@@ -70,13 +70,13 @@ def _print(name, value, digits=6):
 def function(run):
     held = _count(run.held("function.raw", 20e-9, still=SOURCES), 9, "function")
     fit = linearity.line_fit(STAIRCASE, held[1:])
-    _print("error_uv", abs(fit.worst_residual) * 1e6)
-    _print("gain", fit.gain)
-    _print("offset_mv", fit.offset * 1e3)
+    print_figure("error_uv", abs(fit.worst_residual) * 1e6)
+    print_figure("gain", fit.gain)
+    print_figure("offset_mv", fit.offset * 1e3)
 
     names = ["v(hold)", "v(xdut.pre)"] + [f"v(xdut.xpair.xbs{side}.{node})" for side in "pn" for node in ("gate", "cbb")]
     data = run.raw("function.raw", names)
-    _print("hold_margin_ps", hold_margin(
+    print_figure("hold_margin_ps", hold_margin(
         data["time"], data["v(hold)"], np.maximum(data["v(xdut.xpair.xbsp.gate)"], data["v(xdut.xpair.xbsn.gate)"]),
         run.vdd) * 1e12)
 
@@ -84,7 +84,7 @@ def function(run):
     if not precharge.any():
         raise MeasurementError("pre never rises")
     bottom = np.maximum(data["v(xdut.xpair.xbsp.cbb)"], data["v(xdut.xpair.xbsn.cbb)"])
-    _print("cbb_pre_mv", 1e3 * bottom[precharge].max())
+    print_figure("cbb_pre_mv", 1e3 * bottom[precharge].max())
 
 
 def hold_margin(time, hold, gate, vdd):
@@ -100,13 +100,18 @@ def hold_margin(time, hold, gate, vdd):
     return min(margins)
 
 
-def sfdr(run, period=20e-9, name="sfdr"):
+def sfdr_record(run, period=20e-9, name="sfdr"):
+    """Spectrum of the 64 held samples after the two warm-up periods."""
     held = _count(run.held(f"{name}.raw", period), 66, name)[2:]
-    result = spectrum.sfdr(held, coherent=True)
-    _print("sfdr_db", result.sfdr_db)
-    _print("spur_bin", result.spur_bin)
+    return spectrum.sfdr(held, coherent=True)
+
+
+def sfdr(run, period=20e-9, name="sfdr"):
+    result = sfdr_record(run, period, name)
+    print_figure("sfdr_db", result.sfdr_db)
+    print_figure("spur_bin", result.spur_bin)
     if result.harmonic is not None:
-        _print("spur_harmonic", result.harmonic)
+        print_figure("spur_harmonic", result.harmonic)
 
 
 def sfdr100(run):
@@ -121,17 +126,17 @@ def vgs(run):
     instants = _count(samples.edges(data["time"], data["v(xdut.smp)"], run.vdd / 2, rising=False), 42, "vgs")[1:]
     values, inputs = main_vgs(data, instants, "v(xdut.xpair.xbs{side}.gate)")
     least = int(np.argmin(values))
-    _print("ratio_min", values[least] / run.vdd)
-    _print("vin_at_min", inputs[least])
-    _print("step_mv", 1e3 * np.max(np.diff(np.sort(inputs))))
+    print_figure("ratio_min", values[least] / run.vdd)
+    print_figure("vin_at_min", inputs[least])
+    print_figure("step_mv", 1e3 * np.max(np.diff(np.sort(inputs))))
 
 
 def pair_vgs(run):
     names = ["v(inp)", "v(inn)", "v(botp)", "v(botn)", "v(xdut.xbsp.gate)", "v(xdut.xbsn.gate)",
              "v(smp)", "v(trk)", "v(pre)"]
     ratio, vin = pair_vgs_figures(run.raw("pair_vgs.raw", names), run.vdd)
-    _print("ratio_min", ratio)
-    _print("vin_at_min", vin)
+    print_figure("ratio_min", ratio)
+    print_figure("vin_at_min", vin)
 
 
 def pair_vgs_figures(data, vdd):
@@ -167,16 +172,16 @@ def settling_figures(run):
     gain = (held[6] - held[2]) / (2 * FULL_SCALE)
     rising = settling.settling_error(held, 3, 6) / gain * 1e6
     falling = settling.settling_error(held, 7, 10) / gain * 1e6
-    _print("error_uv", max(abs(rising), abs(falling)))
-    _print("rising_uv", rising)
-    _print("falling_uv", falling)
+    print_figure("error_uv", max(abs(rising), abs(falling)))
+    print_figure("rising_uv", rising)
+    print_figure("falling_uv", falling)
 
     names = ["v(topp)", "v(topn)", "v(botp)", "v(botn)", "v(sp)", "v(sn)", "v(xdut.smp)"]
     data = run.raw("settling.raw", names)
     instants = _count(samples.edges(data["time"], data["v(xdut.smp)"], run.vdd / 2, rising=False),
                       11, "settling sampling edges")
     track = settling.track_error(data["time"], *(data[name] for name in names[:6]), instants)
-    _print("track_error_uv", 1e6 * np.abs(track[[3, 7]]).max())
+    print_figure("track_error_uv", 1e6 * np.abs(track[[3, 7]]).max())
 
 
 def stress_figures(run):
@@ -189,8 +194,8 @@ def stress_figures(run):
     voltages = {name: data[name] for name in node_names}
     voltages["time"] = data["time"]
     result = stress.margins(devices, voltages, run.vdd)
-    _print("lv_margin_mv", result.lv_margin_mv)
-    _print("hv_margin_mv", result.hv_margin_mv)
+    print_figure("lv_margin_mv", result.lv_margin_mv)
+    print_figure("hv_margin_mv", result.hv_margin_mv)
     for label, entry in (("lv", result.lv), ("hv", result.hv)):
         if entry is not None:
             print(f"{label} worst: {entry.device.name} {entry.pair} {entry.largest:.4f} V "
@@ -204,12 +209,12 @@ def stress_figures(run):
     reset = powered & (data["xdut.rst"] > run.vdd / 2)
     if not reset.any():
         raise MeasurementError("rst never rises after the supply ramp")
-    _print("top_over_mv", 1e3 * (top[reset].max() - run.vdd))
-    _print("top_track_over_mv", 1e3 * (top[powered].max() - run.vdd))
+    print_figure("top_over_mv", 1e3 * (top[reset].max() - run.vdd))
+    print_figure("top_track_over_mv", 1e3 * (top[powered].max() - run.vdd))
     held = powered & (data["hold"] > run.vdd / 2)
     if not held.any():
         raise MeasurementError("no hold phase after the supply ramp")
-    _print("top_hold_min", np.minimum(data["topp"], data["topn"])[held].min())
+    print_figure("top_hold_min", np.minimum(data["topp"], data["topn"])[held].min())
 
 
 def noise_figures(run):
@@ -226,10 +231,10 @@ def noise_figures(run):
     sampled = noise.integrate(spectrum_data["frequency"], spectrum_data["onoise_spectrum"],
                               spectrum_data["frequency"][0], 100 * bandwidth)
     kelvin = _environment_number("SIGNOFF_TEMP") + 273.15
-    _print("sampled_uv", sampled * 1e6)
-    _print("ktc_uv", math.sqrt(2 * BOLTZMANN * kelvin / capacitance) * 1e6)
-    _print("ctotal_ff", capacitance * 1e15)
-    _print("bandwidth_ghz", bandwidth * 1e-9)
+    print_figure("sampled_uv", sampled * 1e6)
+    print_figure("ktc_uv", math.sqrt(2 * BOLTZMANN * kelvin / capacitance) * 1e6)
+    print_figure("ctotal_ff", capacitance * 1e15)
+    print_figure("bandwidth_ghz", bandwidth * 1e-9)
     print("note: the sampled noise is an estimate from .noise, integrated to 100 times the track bandwidth")
 
 
@@ -254,19 +259,19 @@ def pedestal(run):
                           "pedestal holds")
             values.append([*samples.sample_at(time, wave, [before, after]), held[2]])
         steps[side] = pedestal_step.held_step(*values)
-    _print("diff_uv", (steps["p"] - steps["n"]) * 1e6)
-    _print("common_mv", (steps["p"] + steps["n"]) / 2 * 1e3)
+    print_figure("diff_uv", (steps["p"] - steps["n"]) * 1e6)
+    print_figure("common_mv", (steps["p"] + steps["n"]) / 2 * 1e3)
 
 
 def power_figures(run):
     data = run.raw("power.raw", ["i(vdd)"])
-    _print("total_uw", power.average_power(data["time"], data["i(vdd)"], run.vdd, 45e-9, 245e-9) * 1e6)
+    print_figure("total_uw", power.average_power(data["time"], data["i(vdd)"], run.vdd, 45e-9, 245e-9) * 1e6)
 
 
 def startup_figures(run):
     held = run.held("startup.raw", 20e-9, after=200e-9)
-    _print("cycles", settling.startup_cycles(held, 1e-3))
-    _print("samples", held.size)
+    print_figure("cycles", settling.startup_cycles(held, 1e-3))
+    print_figure("samples", held.size)
 
 
 def feedthrough_figures(run):
@@ -276,7 +281,7 @@ def feedthrough_figures(run):
     frequency = 24.609375e6
     held = feedthrough.tone_amplitude(time[window], (data["v(topp)"] - data["v(topn)"])[window], frequency)
     source = feedthrough.tone_amplitude(time[window], (data["v(sp)"] - data["v(sn)"])[window], frequency)
-    _print("ft_db", 20 * math.log10(held / source))
+    print_figure("ft_db", 20 * math.log10(held / source))
 
 
 def cdac(run):
@@ -286,8 +291,8 @@ def cdac(run):
     if not held.any():
         raise MeasurementError("no hold phase with bit trials")
     highest = np.maximum(data["v(topp)"], data["v(topn)"])[held].max()
-    _print("top_margin_mv", 1e3 * (run.vdd - highest))
-    _print("top_max", highest)
+    print_figure("top_margin_mv", 1e3 * (run.vdd - highest))
+    print_figure("top_max", highest)
 
 
 BENCHES = {

@@ -1,0 +1,220 @@
+"""Model bench: fit the real-number model at one corner and hold its SFDR against the transistors'."""
+
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from sarp import MeasurementError, model, spectrum
+from sarp.post import Run, print_figure, sfdr_record
+
+ROOT = Path(__file__).resolve().parent.parent
+RAMP_DECK = ROOT / "model" / "fit_ramp.sp"
+SFDR_DECK = ROOT / "benches" / "sfdr.sp"
+MODEL_SOURCES = [ROOT / "model" / "sarp_frontend.sv", ROOT / "model" / "sarp_frontend_tb.sv"]
+SOURCE_RESISTANCE = 25.0
+SFDR_FREQUENCY = 24.21875e6
+SFDR_AMPLITUDE = 0.5
+SFDR_COUNT = 64
+SWEEP_VDS = 1e-3
+SWEEP_STEP = 0.02
+SWEEP_VGS = (0.0, 1.6)
+CAP_FREQUENCY = 1e6
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"{name} is not set: run this through signoff")
+    return value
+
+
+def compose(body, target, header, netlist):
+    """A deck of the bench's title, the corner's models and cells, then the bench's own lines."""
+    try:
+        lines = Path(body).read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"{body}: {error}") from None
+    if not lines:
+        raise MeasurementError(f"{body} is empty")
+    text = [lines[0], f".include {header}", f".include {netlist}"] + lines[1:]
+    Path(target).write_text("\n".join(text) + "\n")
+    return target
+
+
+def ngspice(deck, folder, product):
+    """Run one deck in batch mode; the run fails without its product file."""
+    log = Path(folder) / (Path(deck).stem + ".log")
+    product = Path(folder) / product
+    if product.exists():
+        product.unlink()
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT).returncode
+    text = log.read_text(errors="replace")
+    problems = [line for line in text.splitlines()
+                if re.match(r"\s*(error|fatal)", line, re.IGNORECASE) or "simulation(s) aborted" in line]
+    if status != 0 or problems or not product.is_file() or product.stat().st_size == 0:
+        detail = problems[0] if problems else f"exit status {status}"
+        raise MeasurementError(f"{Path(deck).name} failed ({detail}); see {log}")
+    return product
+
+
+def main_switch(netlist_text, side):
+    """The main switch's devices of one side, with their terminals renamed d g s 0."""
+    pattern = re.compile(rf"^(X\S+) (?:in{side} xbs{side}_gate bot{side}|bot{side} xbs{side}_gate in{side}) vss "
+                         r"(sg13_lv_nmos\b.*)$", re.IGNORECASE | re.MULTILINE)
+    devices = [f"{name} d g s 0 {rest}" for name, rest in pattern.findall(netlist_text)]
+    if not devices:
+        # schematic netlist: the bootstrap's xmain
+        block = re.search(r"^\.subckt sarp_bootstrap .*?^\.ends", netlist_text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        line = re.search(r"^xmain \S+ \S+ \S+ \S+ (sg13_lv_nmos\b.*?)(?:;.*)?$", block.group(0) if block else "",
+                         re.MULTILINE | re.IGNORECASE)
+        if not line:
+            raise MeasurementError(f"no main switch of side {side} in the netlist")
+        devices = [f"xmain d g s 0 {line.group(1).strip()}"]
+    return devices
+
+
+def switch_sweep(folder, header, netlist, vdd):
+    """Conductance of each side's main switch over input and VGS, both sides averaged."""
+    text = Path(netlist).read_text()
+    tables = []
+    for side in "pn":
+        deck = Path(folder) / f"switch_{side}.sp"
+        product = f"switch_{side}.txt"
+        deck.write_text("\n".join([
+            f"Sarp model fit: main switch of side {side}, {SWEEP_VDS * 1e3:g} mV across, over input and VGS",
+            f".include {header}",
+            "vs s 0 0",
+            f"vds d s {SWEEP_VDS}",
+            "vgs g s 1",
+            *main_switch(text, side),
+            ".control",
+            "set num_threads=1",
+            f"dc vs 0 {vdd:.6g} {SWEEP_STEP} vgs {SWEEP_VGS[0]} {SWEEP_VGS[1]} {SWEEP_STEP}",
+            f"wrdata {product} i(vds)",
+            ".endc",
+            ".end",
+        ]) + "\n")
+        ngspice(deck, folder, product)
+        vin, current = model.read_sweep(Path(folder) / product)
+        tables.append(current)
+    if tables[0].shape != tables[1].shape:
+        raise MeasurementError("the two sides' switch sweeps differ in size")
+    vgs = np.linspace(*SWEEP_VGS, tables[0].shape[0])
+    if not np.isclose(vgs[1] - vgs[0], SWEEP_STEP):
+        raise MeasurementError(f"switch sweep has {tables[0].shape[0]} VGS steps, expected a {SWEEP_STEP} V step")
+    return vin, vgs, (tables[0] + tables[1]) / 2
+
+
+def array_capacitance(folder, header, netlist):
+    """Cs of one sampling array at the corner, from a small-signal run."""
+    deck = Path(folder) / "array.sp"
+    deck.write_text("\n".join([
+        "Sarp model fit: capacitance of one sampling array",
+        f".include {header}",
+        f".include {netlist}",
+        "vtop top 0 dc 0 ac 1",
+        "xarray top 0 sarp_caparray",
+        ".control",
+        "set num_threads=1",
+        f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}",
+        "print -imag(i(vtop)) > array.txt",
+        ".endc",
+        ".end",
+    ]) + "\n")
+    ngspice(deck, folder, "array.txt")
+    numbers = re.findall(r"=\s*([-+0-9.eE]+)\s*$", (Path(folder) / "array.txt").read_text(), re.MULTILINE)
+    if len(numbers) != 1:
+        raise MeasurementError("array.txt holds no single current")
+    capacitance = float(numbers[0]) / (2 * np.pi * CAP_FREQUENCY)
+    if not 0.5e-12 < capacitance < 2e-12:
+        raise MeasurementError(f"array capacitance {capacitance:.4g} F lies outside 0.5 to 2 pF")
+    return capacitance
+
+
+def fit(folder, header, netlist, vdd):
+    """Every parameter of the corner, from the ramp run, the switch sweep and the array."""
+    raw = ngspice(compose(RAMP_DECK, Path(folder) / "fit_ramp.sp", header, netlist), folder, "fit_ramp.raw")
+    run = Run(folder)
+    names = ["v(clk)", "v(xdut.trk)", "v(xdut.smp)", "v(hold)", "v(dacp)"]
+    names += [f"v({node})" for side in "pn" for node in
+              (f"in{side}", f"bot{side}", f"top{side}", f"xdut.xpair.xbs{side}.gate", f"xdut.xpair.xbs{side}.cbb")]
+    data = run.raw(raw.name, names)
+    positive, negative = model.ramp_records(data, vdd, "p"), model.ramp_records(data, vdd, "n")
+    records = positive + negative
+    sides = ["p"] * len(positive) + ["n"] * len(negative)
+    gate = model.fit_gate(positive, negative)
+    vin, vgs, current = switch_sweep(folder, header, netlist, vdd)
+    switch = model.fit_switch(vin, vgs, current, SWEEP_VDS, gate["vgs_final"])
+    cs = array_capacitance(folder, header, netlist)
+    return model.fit_corner(records, sides, model.phase_edges(data, vdd), vdd, cs, switch)
+
+
+def run_model(folder, parameters, frequency=SFDR_FREQUENCY, amplitude=SFDR_AMPLITUDE, count=SFDR_COUNT,
+              name="held_model.txt"):
+    """Held differential samples of the model on a coherent sine."""
+    folder = Path(folder)
+    (folder / "sarp_parameters.svh").write_text(
+        "// Generated by sarp/model_bench.py from the fit of this run folder\n"
+        + model.svh(parameters, SOURCE_RESISTANCE))
+    binary = folder / "sarp_frontend_tb.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(binary)]
+                              + [str(source) for source in MODEL_SOURCES], capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise MeasurementError(f"iverilog failed: {compiled.stderr.strip()[:500]}")
+    output = folder / name
+    if output.exists():
+        output.unlink()
+    ran = subprocess.run(["vvp", "-n", str(binary), f"+frequency={frequency!r}", f"+amplitude={amplitude!r}",
+                          f"+count={count}", f"+output={output}"], capture_output=True, text=True)
+    if ran.returncode != 0 or "error" in ran.stdout.lower():
+        raise MeasurementError(f"vvp failed: {(ran.stdout + ran.stderr).strip()[:500]}")
+    return model.read_held(output, count)
+
+
+def transistor_sfdr(folder, header, netlist):
+    """The sfdr bench's deck on the transistors of this corner."""
+    ngspice(compose(SFDR_DECK, Path(folder) / "sfdr.sp", header, netlist), folder, "sfdr.raw")
+    return sfdr_record(Run(folder))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--fit-only", action="store_true",
+                        help="fit and run the model, but leave out the transistors' SFDR run")
+    arguments = parser.parse_args(argv)
+    try:
+        folder = environment("SIGNOFF_DIR")
+        header = environment("SIGNOFF_HEADER")
+        netlist = environment("SIGNOFF_NETLIST")
+        vdd = float(environment("SIGNOFF_VDD"))
+        parameters = fit(folder, header, netlist, vdd)
+        (Path(folder) / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
+        modelled = spectrum.sfdr(run_model(folder, parameters), coherent=True)
+        transistors = None if arguments.fit_only else transistor_sfdr(folder, header, netlist)
+    except (MeasurementError, OSError, ValueError) as error:
+        print(f"error: model: {error}", file=sys.stderr)
+        return 1
+
+    if transistors is not None:
+        print_figure("sfdr_error_db", model.error_db(modelled.sfdr_db, transistors.sfdr_db))
+    print_figure("model_sfdr_db", modelled.sfdr_db)
+    print_figure("model_spur_bin", modelled.spur_bin)
+    if transistors is not None:
+        print_figure("transistor_sfdr_db", transistors.sfdr_db)
+        print_figure("transistor_spur_bin", transistors.spur_bin)
+    print_figure("fit_vgs_at_vdd", model.polyval(parameters["vgs_final"], vdd) / vdd)
+    for name, value in model.printable(parameters):
+        print_figure(name, value)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,89 @@
+"""The planted one-unit CB must move the model: its fitted gate drive and its SFDR, at the typical corner."""
+
+import argparse
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PATCH = ROOT / "tests" / "faults" / "cb_one_unit.patch"
+FIT_CONFIG = """include = "signoff/sarp.toml"
+
+[[bench]]
+name = "model_fit"
+command = "python3 -m sarp.model_bench --fit-only"
+cell = ["sarp_pair", "sarp_phasegen", "sarp_caparray"]
+"""
+LEAST_VGS_DROP = 0.1
+LEAST_SFDR_MOVE = 3.0
+
+
+def copy_project(target):
+    if target.exists():
+        shutil.rmtree(target)
+    listed = subprocess.run(["git", "ls-files", "-z", "--cached", "--others", "--exclude-standard"], cwd=ROOT, capture_output=True, check=True).stdout
+    for name in listed.decode().split("\0"):
+        if name and (ROOT / name).is_file():
+            (target / name).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(ROOT / name, target / name)
+    (target / "signoff" / "model_fit.toml").write_text(FIT_CONFIG)
+
+
+def fit(copy, corner):
+    done = subprocess.run(["signoff", "sim", "signoff/model_fit.toml", "model_fit", "--corner", corner],
+                          cwd=copy, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    (copy / "model_fit.log").write_text(text)
+    figures = dict(re.findall(r"\b(model_sfdr_db|fit_vgs_at_vdd)=([-+0-9.eE]+)", text.replace(" = ", "=")))
+    if len(figures) != 2:
+        raise RuntimeError(f"{copy.name}: the model fit printed no figures; see {copy / 'model_fit.log'}")
+    return {name: float(value) for name, value in figures.items()}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--build", default="build/fault_model")
+    parser.add_argument("--corner", default="typical")
+    arguments = parser.parse_args()
+    build = Path(arguments.build).resolve()
+
+    clean, faulty = build / "clean", build / "cb_one_unit"
+    for copy in (clean, faulty):
+        copy_project(copy)
+    applied = subprocess.run(["git", "apply", str(PATCH)], cwd=faulty, capture_output=True, text=True)
+    if applied.returncode != 0:
+        print(f"error: {PATCH.name} does not apply: {applied.stderr.strip()}", file=sys.stderr)
+        return 1
+
+    # The kit's PCells share scratch files, so the two layouts are drawn one at a time
+    try:
+        for copy in (clean, faulty):
+            subprocess.run(["make", "layout"], cwd=copy, check=True, stdout=subprocess.DEVNULL)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            before, after = pool.map(lambda copy: fit(copy, arguments.corner), (clean, faulty))
+    except (RuntimeError, subprocess.CalledProcessError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    drop = before["fit_vgs_at_vdd"] - after["fit_vgs_at_vdd"]
+    move = before["model_sfdr_db"] - after["model_sfdr_db"]
+    lines = [
+        f"fault_cb_one_unit at {arguments.corner}, pair extracted, model fitted in each copy",
+        f"fitted final VGS at Vin = VDD: {before['fit_vgs_at_vdd']:.3f} VDD as built, "
+        f"{after['fit_vgs_at_vdd']:.3f} VDD with one CB unit",
+        f"model SFDR: {before['model_sfdr_db']:.1f} dB as built, {after['model_sfdr_db']:.1f} dB with one CB unit",
+    ]
+    caught = drop > LEAST_VGS_DROP and abs(move) > LEAST_SFDR_MOVE
+    lines.append("the model moves with the fault" if caught else
+                 f"MISSED: the fault must lower the fitted VGS by {LEAST_VGS_DROP} VDD and move the "
+                 f"model SFDR by {LEAST_SFDR_MOVE} dB")
+    (build / "report.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return 0 if caught else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
