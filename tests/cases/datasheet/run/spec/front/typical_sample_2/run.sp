@@ -1,0 +1,5 @@
+* run at tt, 1.2 V, 27 C
+.param vdd=1.2
+.include cells.spice
+xdut vdd vss inp inn topp topn sarp_pair
+.end
