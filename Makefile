@@ -1,8 +1,10 @@
 PYTHON := python3
 TABLES_BUILD := build/tables
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RUN ?= build/signoff/sarp
+RUN_NAME ?= R4
 
-.PHONY: check test signoff benches layout layout-plot tables clean-tables rules crossings
+.PHONY: check test signoff benches layout layout-plot tables clean-tables rules crossings datasheet-rows plots
 
 # Tests, our own layout rules, then the sign-off of every configuration
 check: test rules signoff
@@ -38,6 +40,17 @@ layout:
 
 layout-plot: layout
 	$(PYTHON) layout/plot_pair.py --gds build/gds/sarp_pair.gds --output doc/plots/sarp_pair.png
+
+# The datasheet's table of rows and its plots from a sign-off run folder; name
+# the run with RUN_NAME whenever RUN is given. model_agreement has its own
+# section in the datasheet.
+datasheet-rows:
+	$(PYTHON) tools/datasheet_table.py $(RUN) $(RUN_NAME) --leave-out model_agreement --output doc/datasheet_rows.rst
+
+plots:
+	$(PYTHON) tools/plot_spectrum.py $(RUN) --name $(RUN_NAME) --output doc/plots/sfdr_spectrum.png
+	$(PYTHON) tools/plot_pedestal.py $(RUN) --name $(RUN_NAME) --output doc/plots/pedestal_seeds.png
+	$(PYTHON) tools/plot_phases.py $(RUN) --name $(RUN_NAME) --output doc/plots/phases.png
 
 # Sizing tables and their plots from the kit models
 tables:

@@ -1,0 +1,505 @@
+Sarp sampling front end datasheet
+=================================
+
+``sarp_frontend`` is the differential sampling front end of a 10- to 12-bit
+SAR ADC on IHP SG13G2. Each input leg is sampled onto the bottom plate of a
+1 pF cap_cmim array by a precharged bootstrapped NMOS switch, while PMOS
+switches hold the array's top plate at VDD. The top plates open first, at the
+clock's falling edge, and then serve as the comparator inputs while the CDAC
+drives the bottom plates in hold. A phase generator of cross-coupled NOR gates
+and delay chains makes every phase from the one clock, and its ``hold`` output
+tells the CDAC when the bottom plates are its own. The front end is built for
+66 dB SFDR at 50 MS/s near Nyquist with a 2.0 Vpp differential input, from
+1.08 to 1.32 V and -40 to 125 C.
+
+Every figure in this datasheet names the run that made it and what was
+simulated. Run R4 is ``signoff run signoff/sarp.toml``, which ended in
+``SIGNOFF OPEN``. "Pair extracted" means that both sides' bootstrapped and
+top-plate switches (``sarp_pair``) were simulated from their layout extraction,
+capacitance only, inside the whole front end, while the phase generator and the
+arrays stayed schematics with estimated wire loads. "Schematic" means that no
+extracted layout took part. That is the case for the phase generator's own
+benches and for the noise bench, which uses both sides' blocks as schematics.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+                  +------------------------------ sarp_frontend -------------------------------+
+                  |                         bottom plate     top plate                         |
+     inp -------->|--> sarp_bootstrap (p) ---+----||-------+<-- sarp_bpswitch (p), PMOS to VDD |
+                  |                          |  1 pF array |                                   |
+                  |                          +-------------------------------------------------|--> botp
+                  |                                        +-----------------------------------|--> topp
+                  |                                                                            |
+     clk -------->|--> sarp_phasegen --> pre, pre_b, trk, trk_b, hld_b to both bootstraps      |
+                  |                  --> smp, rst to both top-plate switches                   |
+                  |                  --> hold -------------------------------------------------|--> hold
+                  |                                                                            |
+     inn -------->|--> sarp_bootstrap (n) ---+----||-------+<-- sarp_bpswitch (n), PMOS to VDD |
+                  |                          |  1 pF array |                                   |
+                  |                          +-------------------------------------------------|--> botn
+                  |                                        +-----------------------------------|--> topn
+                  +----------------------------------------------------------------------------+
+
+Both bootstraps and both top-plate switches are drawn together as
+``sarp_pair``, a common-centroid mirror pair. Each array is a
+``sarp_caparray`` of 16 cap_cmim units, and the arrays and the phase
+generator are placed outside the pair.
+
+Pins
+----
+
+.. list-table:: Pins of sarp_frontend
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V
+   * - vss
+     - supply
+     - ground
+   * - inp, inn
+     - analog input
+     - differential input, 2.0 Vpp full scale about a common mode of VDD/2
+   * - clk
+     - digital input
+     - sampling clock at CMOS levels. High is the sampling window, and the
+       falling edge is the sampling instant
+   * - topp, topn
+     - analog output
+     - top plates of the arrays. They sit at VDD while sampling and are the
+       comparator inputs in hold
+   * - botp, botn
+     - analog, bidirectional
+     - bottom plates of the arrays. The switches drive them while sampling,
+       and the CDAC while ``hold`` is high
+   * - hold
+     - digital output
+     - high while the CDAC may drive the bottom plates
+
+Operating conditions
+--------------------
+
+.. list-table:: Operating conditions
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Supply, VDD
+     - 1.08 to 1.32 V, 1.2 V typical
+   * - Temperature
+     - -40 to 125 C
+   * - Differential input, full scale
+     - 2.0 Vpp, each leg VDD/2 ± 0.5 V
+   * - Input common mode
+     - VDD/2
+   * - Source impedance, as benched
+     - 25 ohm per leg
+   * - Clock
+     - 50 MHz, 50 % duty cycle, 50 ps edges through 50 ohm
+   * - Top-plate load, as benched
+     - a comparator input pair (two lv NMOS of 8 um by 0.13 um on a 1 um
+       tail) and 3 fF on each plate
+   * - Bottom-plate driver, as benched
+     - a 100 ohm transmission gate of kit transistors on each plate,
+       switched by ``hold``
+
+Every sign-off run checks the four corners below. The function, stress,
+noise, cdac and phase benches were also run once at six crossings of the
+supply, temperature and process ranges, slow_cold among them (run X2, the
+record "Crossings of the specification's ranges"), and every row but
+``lv_stress`` was met there.
+
+.. list-table:: Corners of the sign-off
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - Resistors, capacitors, HBT
+   * - typical
+     - tt
+     - 1.2
+     - 27
+     - typical
+   * - slow
+     - ss
+     - 1.08
+     - 125
+     - wcs
+   * - fast
+     - ff
+     - 1.32
+     - -40
+     - bcs
+   * - slow_cold
+     - ss
+     - 1.08
+     - -40
+     - wcs
+
+The vgs bench ramps each leg from VSS to VDD, and over that whole range the
+main switch keeps at least 0.859 VDD of gate drive (fast, run R4, pair
+extracted). The linearity and SFDR figures are given for the 2.0 Vpp full
+scale only.
+
+A 100 MHz clock has been simulated at the typical corner only, for the
+``sfdr_100`` stretch row. At that rate the phases bench (run R4, schematic)
+releases the strong top-plate switch only 0.80 ns before the sampling edge at
+typical, against the 2 ns that ``phase_rst`` asks at 50 MHz, and 0.30 ns after
+it at slow and slow_cold.
+
+The input must move in track only as a band-limited signal. Every bench that
+steps its input does so in hold, because a step in track adds the plate's lag
+to VDD across the main switch, and no bench has checked such a step. The
+fastest input that the benches apply in track, and through hold as well, is a
+full-scale sine near Nyquist, which slews up to 77 mV/ns on each leg at
+50 MS/s. In hold it leaves a held ripple of -86.3 dB of the input at slow,
+the worst corner (``feedthrough``, run R4, pair extracted). The function and
+settling benches step their input with 100 ps edges 1.5 ns before the clock's
+rising edge, after the held value has been read. The stress bench steps each
+leg from rail to rail in 100 ps, 3 ns before the clock's rising edge, and the
+cdac bench changes its input in the middle of the bit trials, but neither
+reads a held value. An input step inside the read once moved the held value
+by about 200 uV at slow (the note "Settling read across the input step", on
+the schematic of an earlier circuit). The accuracy of a conversion has not
+been characterized for any input faster than the sine.
+
+Phases
+------
+
+Every phase comes from the two clock edges. The rising edge turns on both
+top-plate switches (``smp`` for the weak one, then ``rst`` for the strong one),
+ends ``hld`` and ``hold`` so that the CDAC lets go of the bottom plates, and
+starts the precharge of both bootstrap capacitors. Track starts once the
+precharge is over, and the strong top-plate switch opens about 2 ns into it.
+At the falling edge ``smp`` falls first and opens the weak top-plate switch,
+which fixes the sampled charge. Then ``trk`` falls and opens the main switches,
+``hld`` rises and the bootstrap releases its gate, and ``hold`` rises two delay
+stages later, once both main gates are below 0.5 V.
+
+.. code-block:: text
+
+             ______________________________________                        _________
+  clk   ____/                                      \______________________/
+             ______________________________________                        _________
+  smp   ____/                                      \______________________/
+                      _________________
+  rst   _____________/                 \____________________________________________
+                         ____
+  pre   ________________/    \______________________________________________________
+                                 _____________________
+  trk   ________________________/                     \_____________________________
+        _______                                           ___________________
+  hld          \_________________________________________/                   \______
+        __________                                            __________________
+  hold            \__________________________________________/                  \___
+            A  B  C  D  E    F  G      H           I  J  K   L            M  N  O
+
+The diagram is not to scale. The times below are at typical from the rising
+edge of ``smp``, computed from the intervals of the phases bench in run R4
+(schematic).
+
+.. list-table:: Events of one period at typical
+   :header-rows: 1
+
+   * - Event
+     - Edge
+     - Time (ns)
+   * - A
+     - clock rises, ``smp`` rises, weak top-plate switch on
+     - 0
+   * - B
+     - ``hld`` falls
+     - 0.24
+   * - C
+     - ``hold`` falls, the CDAC releases the bottom plates
+     - 0.30
+   * - D
+     - ``rst`` rises, strong top-plate switch on
+     - 0.46
+   * - E
+     - ``pre`` rises, precharge
+     - 0.52
+   * - F
+     - ``pre`` falls
+     - 1.91
+   * - G
+     - ``trk`` rises, track
+     - 2.09
+   * - H
+     - ``rst`` falls, strong top-plate switch off
+     - 4.20
+   * - I
+     - clock falls, ``smp`` falls, the sampling instant
+     - 10.00
+   * - J
+     - ``trk`` falls, main switches off
+     - 10.28
+   * - K
+     - ``hld`` rises, the bootstrap releases its gate
+     - 10.47
+   * - L
+     - ``hold`` rises, the CDAC may drive the bottom plates
+     - 11.17
+   * - M, N, O
+     - the next clock rise, ``hld`` and ``hold`` fall
+     - 20.00, 20.24, 20.30
+
+.. list-table:: Phase intervals at each corner, phases bench, run R4, schematic
+   :header-rows: 1
+
+   * - Interval
+     - typical
+     - slow
+     - fast
+     - slow_cold
+     - Row and limit
+   * - ``hold`` low to ``rst`` high (ps)
+     - 159.1
+     - 251.6
+     - 104.8
+     - 259.3
+     -
+   * - ``hold`` low to ``pre`` high (ps)
+     - 219.9
+     - 351.3
+     - 145.9
+     - 363.6
+     - ``phase_hold_pre``, at least 100
+   * - precharge, ``pre`` high (ns)
+     - 1.390
+     - 2.379
+     - 0.896
+     - 1.944
+     -
+   * - ``pre`` low to ``trk`` high (ps)
+     - 178.7
+     - 312.1
+     - 121.0
+     - 229.2
+     - ``phase_pre_trk``, at least 100
+   * - ``trk`` high to ``rst`` low (ns)
+     - 2.113
+     - 3.641
+     - 1.366
+     - 2.930
+     -
+   * - ``rst`` low to ``smp`` low (ns)
+     - 5.802
+     - 2.845
+     - 7.271
+     - 4.069
+     - ``phase_rst``, at least 2
+   * - track, ``trk`` high (ns)
+     - 8.189
+     - 6.920
+     - 8.817
+     - 7.433
+     -
+   * - ``smp`` low to ``trk`` low, the sampling lead (ps)
+     - 273.8
+     - 434.3
+     - 180.7
+     - 434.1
+     - ``phase_lead``, 150 to 600
+   * - ``trk`` low to ``hld`` high (ps)
+     - 189.2
+     - 315.9
+     - 129.0
+     - 269.4
+     - ``phase_trk_hld``, at least 100
+   * - ``hld`` high to ``hold`` high (ps)
+     - 702.9
+     - 1189.7
+     - 460.9
+     - 980.4
+     -
+   * - ``smp`` low to ``hold`` high (ns)
+     - 1.166
+     - 1.940
+     - 0.771
+     - 1.684
+     -
+   * - hold window, ``hold`` high (ns)
+     - 9.130
+     - 8.532
+     - 9.430
+     - 8.780
+     - ``phase_hold``, at least 8.5
+   * - slowest 20 to 80 % edge of any phase (ps)
+     - 75.3
+     - 117.2
+     - 52.3
+     - 108.1
+     -
+   * - largest skew of a phase against its inverse (ps)
+     - 17.5
+     - 24.2
+     - 12.7
+     - 19.6
+     -
+   * - phase generator power (uW)
+     - 49.2
+     - 38.3
+     - 62.6
+     - 38.0
+     - ``phase_power``, at most 50, typical only
+
+The lines from ``hold`` low to ``rst`` high and from ``smp`` low to ``hold``
+high are computed from the intervals that the bench prints. The SAR's bit
+trials must fit in the hold window, which is 8.53 ns at slow, less the time
+that the CDAC and the comparator need after ``hold`` rises.
+
+The CDAC sequence
+-----------------
+
+The bottom plates belong to the CDAC exactly while ``hold`` is high. Every
+figure in this datasheet assumes the sequence below, which is what the benches
+apply through their CDAC stand-in.
+
+#. ``hold`` rises through 0.1 VDD at least 112.6 ps after both main gates
+   have fallen below 0.5 V (``hold_gap``, slow_cold). The CDAC must not drive a
+   bottom plate before ``hold`` rises, because the main switch may still be on.
+#. Both bottom plates start at VSS when ``hold`` rises. With both plates at VSS
+   the held differential top-plate voltage (``topp`` - ``topn``) is the
+   differential input times the gain below, plus the offset. The benches read
+   it 4 ns after ``hold`` rises, averaged over 1 ns.
+#. Each bit trial raises only the bottom plate of the side whose top plate is
+   lower. The cdac bench runs ten such trials of 0.5 V, 0.25 V and so on, one
+   every 0.8 ns, for three inputs. Trials that raise either side from the
+   first one can lift a top plate above VDD, where the channel and the drain
+   junction of the reset PMOS conduct (design review, finding A1).
+#. The top plates float through hold. Both top-plate switches are off, and the
+   benches load the plates with the comparator's gates alone. They stay
+   between the least and the highest level in the table below.
+#. ``hold`` falls with the clock's rising edge, and the CDAC must release both
+   bottom plates at once. The strong top-plate switch turns on at least
+   104.8 ps later and the bootstrapped switch starts its precharge at least
+   145.9 ps later, both at fast. In every bench the bottom plates are back at
+   VSS when ``hold`` falls (the cdac bench returns them 1 ns before the clock
+   rises). Other levels at that instant have not been characterized.
+
+The top plates are pulled to VDD from the clock's rising edge. While the
+strong switch is on, the surge of the bottom plate from its held level to the
+new input lifts a top plate by at most 29.9 mV above VDD (``top_over``, fast).
+Once the strong switch is off, the weak switch alone ties the plates to VDD
+until the sampling edge, and from then on they follow their bottom plates.
+Over the whole stress bench after power-up no top plate rose more than
+86.8 mV above VDD (slow), which the comparator's input devices see as well.
+
+.. list-table:: Interface figures at each corner, run R4, pair extracted
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+     - slow_cold
+     - Bench
+   * - both gates below 0.5 V to ``hold`` high (ps)
+     - 210.6
+     - 324.2
+     - 161.6
+     - 112.6
+     - function (``hold_gap``)
+   * - gain, held differential top plate over differential input
+     - -0.9327
+     - -0.9373
+     - -0.9265
+     - -0.9378
+     - function
+   * - offset of the held differential top plate (mV)
+     - 0.190
+     - 0.153
+     - 0.237
+     - 0.149
+     - function
+   * - highest top plate during the bit trials (V)
+     - 1.141
+     - 1.053
+     - 1.236
+     - 1.051
+     - cdac
+   * - its margin below VDD (mV)
+     - 59.2
+     - 27.5
+     - 84.2
+     - 28.7
+     - cdac (``cdac_top``)
+   * - least top plate in hold (mV)
+     - 72.0
+     - 60.2
+     - 87.6
+     - 58.5
+     - stress
+   * - top plate above VDD while ``rst`` is high (mV)
+     - 27.2
+     - 23.1
+     - 29.9
+     - 19.4
+     - stress (``top_over``)
+   * - top plate above VDD at any time after power-up (mV)
+     - 61.4
+     - 86.8
+     - 46.4
+     - 83.9
+     - stress
+
+The power rows count the ``vdd`` pin only. The benches feed the comparator
+stand-in and the CDAC stand-in from a supply of their own, so their currents
+are not part of the 100.6 uW at typical.
+
+Results
+-------
+
+The table gives every row of the sign-off at every corner that the row
+applies to, with its limit and the run and source of each figure. A row with
+no figure at a corner is not judged there (the configuration gives the reason,
+for example "power is specified at 1.2 V and the typical corner"). Rows marked
+(project) are the project's own additions to the specification, and rows
+marked (stretch) gate nothing. A figure in bold misses its limit. The
+pedestal is given as the mean minus and plus 3 sigma of 30 mismatch seeds,
+and the noise at 125 C.
+
+.. include:: datasheet_rows.rst
+
+``lv_stress`` is not met at any corner. At the release, the bottom of the
+bootstrap capacitor is dragged about 0.2 V below VSS while the gate is pulled
+down, which puts ``xcbd``, ``xtglp`` and ``xtgbp`` up to 123.7 mV past their
+rating at fast. Three recorded attempts either kept the drag or cost the hold
+gap at slow_cold (the note "CB's bottom dragged below VSS at release, pair
+extracted"), and the row stands in ``signoff/pending``. The thick-oxide
+devices keep at least 917 mV of margin (``hv_stress``).
+
+Both stretch rows are met. Hold-mode feedthrough is -86.3 dB or lower at
+every corner, and SFDR at 100 MS/s is 75.3 dB at typical, the only corner
+simulated at that rate (see Operating conditions).
+
+.. figure:: plots/sfdr_spectrum.png
+
+   Spectrum of the 64 held samples of the sfdr bench at slow, its worst
+   corner, with a full-scale input at 31/64 of the sample rate. The largest
+   spur is the third harmonic, 76.9 dB below the fundamental. Pair extracted,
+   run R4, plotted by ``tools/plot_spectrum.py``.
+
+.. figure:: plots/pedestal_seeds.png
+
+   Differential held pedestal of the 30 mismatch seeds of the pedestal bench
+   at typical, with the input at +0.9 of full scale. Mean 148 uV, sigma
+   60 uV. Pair extracted, run R4, plotted by ``tools/plot_pedestal.py``.
+
+The pedestal's mean is not mismatch but a systematic difference between the
+two sides of the extracted pair, and most of its spread comes from the weak
+top-plate switches (design note, section Pedestal and mismatch).
+
+Real-number model
+-----------------
+
+.. model section follows

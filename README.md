@@ -129,7 +129,9 @@ picture in `doc/plots/sarp_pair.png`. `make crossings` runs the shortest bench
 of each block at the crossings of the specification's ranges, outside CI (the
 record "Crossings of the specification's ranges"). `make tables` sweeps the sizing tables from the kit
 models, and `python3 tools/cb_sweep.py --corner typical` repeats the CB sweep
-of the design note.
+of the design note. `make datasheet-rows` writes the datasheet's table of rows
+from a sign-off run folder and `make plots` its plots (both take
+`RUN=folder RUN_NAME=name`, by default `build/signoff/sarp` as run R4).
 
 ## Tools
 
@@ -283,10 +285,10 @@ the pair counts the fault as caught.
 | spice/ | the blocks |
 | layout/ | the script that draws sarp_pair, the one that plots it, and our own layout rule checks (LU.b and wide-line spacing) |
 | benches/ | the decks, their fixture, and the script that writes the cdac deck |
-| sarp/ | measurement code: raw files, spectrum, held samples, line fit, settling, stress, noise, power, and the bench posts |
+| sarp/ | measurement code: raw files, spectrum, held samples, line fit, settling, stress, noise, power, the bench posts, and the reading of a sign-off run folder |
 | tests/ | pytest tests of the measurement code and the layout rules, inputs in tests/cases/, and the planted faults in tests/faults/ |
 | tables/ | sizing tables swept from the kit models and their scripts |
-| tools/ | the CB sweep and the generator of the design note's stress table |
-| doc/ | design note, design review, the crossings record, notes on design failures, plots |
+| tools/ | the CB sweep, the generator of the design note's stress table, and the datasheet's table and plot scripts |
+| doc/ | datasheet, design note, design review, the crossings record, notes on design failures, plots |
 | signoff/ | the sign-off configurations (the front end, and the drawn pair alone), the locked limits and the pending list |
 | crossings/ | the configuration of the crossings, which CI does not run |
