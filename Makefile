@@ -1,8 +1,11 @@
 PYTHON := python3
 TABLES_BUILD := build/tables
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RUN ?= build/signoff/sarp
+RUN_NAME ?= R4
 
-.PHONY: check test signoff benches layout layout-plot tables clean-tables rules crossings fault-model model-sweeps
+.PHONY: check test signoff benches layout layout-plot tables clean-tables rules crossings fault-model model-sweeps \
+	datasheet-rows plots
 
 # Tests, our own layout rules, the planted CB fault against the model, then
 # the sign-off of every configuration
@@ -27,11 +30,9 @@ fault-model: benches
 	$(PYTHON) tests/fault_cb_model.py --build build/fault_model
 
 # SFDR of the model against input frequency and amplitude at each corner,
-# from the fits of the last sign-off run, outside CI
-MODEL_RUN ?= build/signoff/sarp
-MODEL_RUN_NAME ?= $(error name the run whose fits are used, e.g. MODEL_RUN_NAME=R5)
+# from the model bench's fits in RUN, outside CI
 model-sweeps:
-	$(PYTHON) tools/model_sweeps.py --run $(MODEL_RUN) --name $(MODEL_RUN_NAME)
+	$(PYTHON) tools/model_sweeps.py --run $(RUN) --name $(RUN_NAME)
 
 # The shortest bench of each block at the crossings of the specification's
 # ranges, once, outside CI
@@ -50,6 +51,17 @@ layout:
 
 layout-plot: layout
 	$(PYTHON) layout/plot_pair.py --gds build/gds/sarp_pair.gds --output doc/plots/sarp_pair.png
+
+# The datasheet's table of rows and its plots from a sign-off run folder; name
+# the run with RUN_NAME whenever RUN is given. model_agreement has its own
+# section in the datasheet.
+datasheet-rows:
+	$(PYTHON) tools/datasheet_table.py $(RUN) $(RUN_NAME) --leave-out model_agreement --output doc/datasheet_rows.rst
+
+plots:
+	$(PYTHON) tools/plot_spectrum.py $(RUN) --name $(RUN_NAME) --output doc/plots/sfdr_spectrum.png
+	$(PYTHON) tools/plot_pedestal.py $(RUN) --name $(RUN_NAME) --output doc/plots/pedestal_seeds.png
+	$(PYTHON) tools/plot_phases.py $(RUN) --name $(RUN_NAME) --output doc/plots/phases.png
 
 # Sizing tables and their plots from the kit models
 tables:
