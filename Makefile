@@ -7,9 +7,9 @@ RUN_NAME ?= R4
 .PHONY: check test signoff benches layout layout-plot tables clean-tables rules crossings fault-model model-sweeps \
 	datasheet-rows plots
 
-# Tests, our own layout rules, the planted CB fault against the model, then
-# the sign-off of every configuration
-check: test rules fault-model signoff
+# Tests, our own layout rules, the sign-off of every configuration, then the
+# planted CB fault against the sign-off's model fit
+check: test rules signoff fault-model
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -27,7 +27,7 @@ rules: layout
 
 # The one-unit CB fault must move the model's fitted gate drive and its SFDR
 fault-model: benches
-	$(PYTHON) tests/fault_cb_model.py --build build/fault_model
+	$(PYTHON) tests/fault_cb_model.py --run build/signoff/sarp --build build/fault_model
 
 # SFDR of the model against input frequency and amplitude at each corner,
 # from the model bench's fits in RUN, outside CI

@@ -50,7 +50,7 @@ cwhold hold 0 15f
 
 .control
 set num_threads=1
-save v(pre) v(pre_b) v(trk) v(trk_b) v(smp) v(rst) v(hld) v(hld_b) v(hold) i(vdd)
+save v(clk) v(pre) v(pre_b) v(trk) v(trk_b) v(smp) v(rst) v(hld) v(hld_b) v(hold) i(vdd)
 
 set times = ( hold_f hld_f smp_r rst_r pre_r pre_f trk_r rst_f trk_f smp_f hld_r hold_r preb_f preb_r trkb_f trkb_r hldb_r hldb_f )
 set repeats = ( pre_r2 preb_f2 trk_r2 trkb_f2 smp_r2 hld_f2 hldb_r2 hold_f2 )
@@ -72,6 +72,9 @@ foreach rate 50 100
   let from = start - 3*period
   alter @vclk[pulse] = [ 0 $&vsup 1n 50p 50p $&width $&period ]
   tran 1p $&stop 0 5p
+  if $rate = 50
+    write phases.raw v(clk) v(pre) v(trk) v(smp) v(rst) v(hld) v(hold)
+  end
 
   * Every time starts at -1, so a measure that finds no event fails the check.
   foreach name $times

@@ -1,14 +1,22 @@
-"""The planted one-unit CB must move the model: its fitted gate drive and its SFDR, at the typical corner."""
+"""The planted one-unit CB must move the model: its fitted gate drive and its SFDR, at the typical corner.
+
+The fit as built is the model bench's own, from a sign-off run; the fit with
+the fault is made here in a patched copy of the project.
+"""
 
 import argparse
+import json
 import re
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from sarp import MeasurementError, model, model_bench, spectrum  # noqa: E402
+
 PATCH = ROOT / "tests" / "faults" / "cb_one_unit.patch"
 FIT_CONFIG = """include = "signoff/sarp.toml"
 
@@ -43,35 +51,46 @@ def fit(copy, corner):
     return {name: float(value) for name, value in figures.items()}
 
 
+def as_built(run, corner, build):
+    """The sign-off run's fit, and the model's SFDR with it."""
+    path = Path(run) / "spec" / "model" / corner / "model_parameters.json"
+    try:
+        parameters = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise RuntimeError(f"no fit as built in {path} ({error}); run the sign-off first") from None
+    held = model_bench.run_model(build, parameters)
+    return {"model_sfdr_db": spectrum.sfdr(held, coherent=True).sfdr_db,
+            "fit_vgs_at_vdd": float(model.polyval(parameters["vgs_final"], parameters["vdd"])) / parameters["vdd"]}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", default="build/signoff/sarp", help="sign-off run folder with the fit as built")
     parser.add_argument("--build", default="build/fault_model")
     parser.add_argument("--corner", default="typical")
     arguments = parser.parse_args()
     build = Path(arguments.build).resolve()
 
-    clean, faulty = build / "clean", build / "cb_one_unit"
-    for copy in (clean, faulty):
-        copy_project(copy)
+    faulty = build / "cb_one_unit"
+    copy_project(faulty)
     applied = subprocess.run(["git", "apply", str(PATCH)], cwd=faulty, capture_output=True, text=True)
     if applied.returncode != 0:
         print(f"error: {PATCH.name} does not apply: {applied.stderr.strip()}", file=sys.stderr)
         return 1
 
-    # The kit's PCells share scratch files, so the two layouts are drawn one at a time
     try:
-        for copy in (clean, faulty):
-            subprocess.run(["make", "layout"], cwd=copy, check=True, stdout=subprocess.DEVNULL)
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            before, after = pool.map(lambda copy: fit(copy, arguments.corner), (clean, faulty))
-    except (RuntimeError, subprocess.CalledProcessError) as error:
+        before = as_built(arguments.run, arguments.corner, build)
+        subprocess.run(["make", "layout"], cwd=faulty, check=True, stdout=subprocess.DEVNULL)
+        after = fit(faulty, arguments.corner)
+    except (RuntimeError, MeasurementError, subprocess.CalledProcessError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
     drop = before["fit_vgs_at_vdd"] - after["fit_vgs_at_vdd"]
     move = before["model_sfdr_db"] - after["model_sfdr_db"]
     lines = [
-        f"fault_cb_one_unit at {arguments.corner}, pair extracted, model fitted in each copy",
+        f"fault_cb_one_unit at {arguments.corner}, pair extracted: fit as built from {arguments.run}, "
+        f"fit with the fault in a patched copy",
         f"fitted final VGS at Vin = VDD: {before['fit_vgs_at_vdd']:.3f} VDD as built, "
         f"{after['fit_vgs_at_vdd']:.3f} VDD with one CB unit",
         f"model SFDR: {before['model_sfdr_db']:.1f} dB as built, {after['model_sfdr_db']:.1f} dB with one CB unit",
