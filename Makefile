@@ -2,7 +2,7 @@ PYTHON := python3
 TABLES_BUILD := build/tables
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN ?= build/signoff/sarp
-RUN_NAME ?= R4
+RUN_NAME ?= R5
 
 .PHONY: check test signoff benches layout layout-plot tables clean-tables rules crossings fault-model model-sweeps \
 	datasheet-rows plots
@@ -53,15 +53,15 @@ layout-plot: layout
 	$(PYTHON) layout/plot_pair.py --gds build/gds/sarp_pair.gds --output doc/plots/sarp_pair.png
 
 # The datasheet's table of rows and its plots from a sign-off run folder; name
-# the run with RUN_NAME whenever RUN is given. model_agreement has its own
-# section in the datasheet.
+# the run with RUN_NAME whenever RUN is given
 datasheet-rows:
-	$(PYTHON) tools/datasheet_table.py $(RUN) $(RUN_NAME) --leave-out model_agreement --output doc/datasheet_rows.rst
+	$(PYTHON) tools/datasheet_table.py $(RUN) $(RUN_NAME) --output doc/datasheet_rows.rst
 
 plots:
 	$(PYTHON) tools/plot_spectrum.py $(RUN) --name $(RUN_NAME) --output doc/plots/sfdr_spectrum.png
 	$(PYTHON) tools/plot_pedestal.py $(RUN) --name $(RUN_NAME) --output doc/plots/pedestal_seeds.png
 	$(PYTHON) tools/plot_phases.py $(RUN) --name $(RUN_NAME) --output doc/plots/phases.png
+	$(PYTHON) tools/plot_switch.py $(RUN) --name $(RUN_NAME) --output doc/plots/switch_vs_input.png
 
 # Sizing tables and their plots from the kit models
 tables:

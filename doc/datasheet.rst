@@ -48,6 +48,11 @@ Both bootstraps and both top-plate switches are drawn together as
 ``sarp_caparray`` of 16 cap_cmim units, and the arrays and the phase
 generator are placed outside the pair.
 
+.. figure:: plots/sarp_pair.png
+
+   Layout of ``sarp_pair``, drawn by ``layout/sarp_pair.py`` and plotted by
+   ``make layout-plot``.
+
 Pins
 ----
 
@@ -201,6 +206,11 @@ stages later, once both main gates are below 0.5 V.
         __________                                            __________________
   hold            \__________________________________________/                  \___
             A  B  C  D  E    F  G      H           I  J  K   L            M  N  O
+
+.. figure:: plots/phases.png
+
+   Phases over two clock periods at typical, from the phases bench.
+   Schematic, run R5, plotted by ``tools/plot_phases.py``.
 
 The diagram is not to scale. The times below are at typical from the rising
 edge of ``smp``, computed from the intervals of the phases bench in run R4
@@ -502,4 +512,100 @@ top-plate switches (design note, section Pedestal and mismatch).
 Real-number model
 -----------------
 
-.. model section follows
+``model/sarp_frontend.sv`` is a real-number SystemVerilog model of the front
+end for simulating a whole converter. One module holds both sides with one
+set of parameters, fitted at one corner. It runs in Icarus (``iverilog
+-g2012``). The testbench ``model/sarp_frontend_tb.sv`` drives it with a
+coherent sine through the 25 ohm source and writes one held differential
+value for each hold.
+
+.. list-table:: Ports of the model
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Function
+   * - clk
+     - logic input
+     - the sampling clock, as at the front end
+   * - inp, inn
+     - real inputs
+     - source voltages behind the 25 ohm source resistance
+   * - dacp, dacn
+     - real inputs
+     - the CDAC's bottom-plate levels, used while ``hold`` is high
+   * - topp, topn
+     - real outputs
+     - top plates: near VDD in track, the held value plus the attenuated
+       CDAC level in hold
+   * - hold
+     - logic output
+     - as at the front end
+
+In track each side is a backward-Euler loop of the source resistance, the
+main switch, Cs and the top plate's capacitance Ct and resistance to VDD. The
+switch's on-resistance is a polynomial in the input along the final VGS, and
+its conductance scales with the gate's shortfall from that VGS. The gate's
+VGS is the final VGS less eta times the lag of CB's bottom plate behind the
+input, and that plate follows the input from a fitted start with the
+settling time constant tau, part of each step passing straight through so
+that a ramp lags by tau_ramp. This carries the gate droop over the track
+phase, which is largest at the top of the input range. When ``smp`` falls,
+each top plate keeps its charge u, and in hold it shows VDD - k(u) u plus the
+top-plate injection, a Chebyshev series in u whose constant and slope are the
+constant and input-dependent injection. The attenuation k is Cs/(Cs+Ct),
+with a small change over the top plate's level. The phase edges follow the
+clock edges by fitted delays. The model has no noise and no mismatch.
+
+The model bench (``model`` in ``signoff/sarp.toml``) fits every parameter at
+each corner from transistor runs that it makes itself, with the pair
+extracted:
+
+- a slow ramp through the whole front end, each leg from rail to rail over
+  24 periods with a 50 mV CDAC step in every hold, which gives the held
+  transfer, the attenuation, the top-plate resistance, the gate's VGS at the
+  sampling instant and the settling of CB's bottom plate,
+- a DC sweep of the main switch's extracted fingers over input and VGS, which
+  gives the on-resistance and the conductance around the final VGS,
+- a small-signal run of one array at the corner, which gives Cs.
+
+It then runs the model on the sfdr bench's stimulus (a 2.0 Vpp differential
+sine at 31/64 of 50 MS/s, 64 samples after two periods), runs the sfdr
+bench's deck on the transistors in the same command, and prints both SFDRs,
+their difference and every fitted parameter.
+
+.. list-table:: Model against transistors on the sfdr stimulus, run R5
+   :header-rows: 1
+
+   * - Corner
+     - Model SFDR (dB)
+     - Transistor SFDR (dB), pair extracted
+     - Difference (dB), ``model_agreement`` at most 3
+   MODEL_ROWS
+
+Both the model and the transistors put their largest spur at the third
+harmonic at every corner. The note "Model SFDR off by up to 12 dB before the
+gate's tracking was fitted" tells how the fit got there, and shows that 10 %
+in the settling time constant moves the model's SFDR by at most 0.7 dB.
+
+.. figure:: plots/switch_vs_input.png
+
+   Main-switch on-resistance and VGS at the sampling instant against the
+   input at each corner, from the model bench's ramp and switch sweep.
+   Transistors, pair extracted, run R5, plotted by ``tools/plot_switch.py``.
+
+Records too long for the sign-off use the model. ``make model-sweeps`` runs
+4096-point records against input frequency up to Nyquist and against
+amplitude at each corner, with the fits of a sign-off run. The record "Model
+SFDR sweeps" holds its table.
+
+.. figure:: plots/model_sfdr_vs_frequency.png
+
+   SFDR of the model against input frequency at full scale, 4096-point
+   records. Model, with the fits of run R5, plotted by
+   ``tools/model_sweeps.py``.
+
+The planted fault ``fault_cb_one_unit`` builds CB of one unit in place of ten
+in both the netlist and the layout script. The sign-off catches it by the
+settling row at slow, and ``make fault-model`` shows that the model moves
+with it: FAULT_LINE

@@ -46,15 +46,16 @@ First review
      - serious
      - CB is ten 62.5 fF units (625 fF), sized from the full charge balance at
        Vin = VDD (design note, "Bootstrap capacitor").
-     - ``vgs_track``; the planted one-unit CB fault is not built yet and is
-       listed in ``signoff/pending``
+     - ``vgs_track``; the planted fault ``fault_cb_one_unit``, caught by
+       ``settling`` at slow, and its own test against the model
    * - 4
      - Transmission gates with their NMOS halves at VDD leave a dead band near
        mid-rail at slow_cold, and a five-point VGS bench misses it.
      - serious
      - The NMOS halves are driven from the guard node, which follows the
        bootstrapped gate in track. The vgs bench ramps both inputs so that the
-       two sides together take a sample at least every 10.3 mV.
+       two sides together take a sample every VDD/80 (at most 16.8 mV, at
+       fast).
      - ``vgs_track`` (ramp bench), ``sfdr``
    * - 5
      - A fast input edge in track puts VDD plus the plate's lag across the main

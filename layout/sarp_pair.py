@@ -2,11 +2,20 @@
 """Draw sarp_pair: both sides' bootstrapped and top-plate switches as a common-centroid mirror pair."""
 
 import argparse
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import gdstk
+
+# The kit's PCell library writes its preprocessed modules to fixed names in the
+# temporary folder, so two layouts drawn at once (a planted fault beside the
+# design) remove each other's files. Each run gets a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="sarp-pcells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path += [str(KIT), str(KIT / "pycell4klayout-api/source/python")]

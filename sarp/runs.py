@@ -67,7 +67,8 @@ def at_corner(where, corner):
 def bench_runs(folder, bench):
     """The run folders of one bench, one for each corner, condition and sample."""
     path = Path(folder) / "spec" / bench
-    runs = sorted(run for run in path.glob("*") if (run / "run.sp").is_file()) if path.is_dir() else []
+    runs = sorted(run for run in path.glob("*")
+                  if (run / "run.sp").is_file() or (run / "command.log").is_file()) if path.is_dir() else []
     if not runs:
         raise MeasurementError(f"{path}: no run folder of bench {bench}")
     return runs
@@ -80,6 +81,9 @@ def extracted_cells(bench_run):
     if not cells_file.is_file():
         return set()
     cells = {match.group(1) for line in cells_file.read_text().splitlines() if (match := EXTRACTED.match(line))}
+    if not (bench_run / "run.sp").is_file():
+        # a command bench simulates the cells that signoff gives it
+        return cells
     deck = (bench_run / "run.sp").read_text() + cells_file.read_text()
     return {cell for cell in cells if re.search(rf"^x\S*\s.*\s{re.escape(cell)}\s*$", deck, re.MULTILINE | re.IGNORECASE)}
 
