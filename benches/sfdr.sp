@@ -12,13 +12,15 @@ vdacp dacp 0 0
 vdacn dacn 0 0
 .include benches/fixture.spice
 
-* The spur is 54 to 145 uV. A 20 ps step leaves 5 to 20 uV of error in each
-* bin and moved SFDR by up to 0.7 dB; at 10 ps it is within 0.01 dB of 5 ps.
+* The spur is 54 to 145 uV, and this 20 ps step leaves 5 to 20 uV of error in
+* each bin: SFDR reads up to 0.7 dB off the 10 ps figure (note "SFDR moved
+* with the time step"). A 10 ps step, which this bench and the model bench
+* would both take, does not fit CI's CPU time.
 .options method=gear reltol=1e-4 rshunt=1e12 klu
 .control
 set num_threads=1
 save v(topp) v(topn) v(hold)
-tran 20p 1324n 0 10p
+tran 20p 1324n
 write sfdr.raw
 .endc
 .end

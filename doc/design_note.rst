@@ -387,7 +387,7 @@ are gated from ``s`` by chains of long-channel delay stages, and ``hold`` rises
 two stages after ``hld``. ``smp`` is two gates from the clock, so it always falls
 first.
 
-.. list-table:: Phase timing at typical, from the phases bench in signoff run signoff/sarp.toml, schematic
+.. list-table:: Phase timing at typical, from the phases bench in run R6 (signoff run signoff/sarp.toml), schematic
    :header-rows: 1
 
    * - Interval
@@ -407,9 +407,9 @@ first.
    * - trk low to hld high
      - 189 ps
    * - hld high to hold high
-     - 689 ps
+     - 703 ps
    * - hold window
-     - 9.14 ns
+     - 9.13 ns
 
 Layout
 ------

@@ -1,5 +1,4 @@
 import math
-import shutil
 
 import numpy as np
 import pytest
@@ -189,10 +188,6 @@ def test_svh_lists_every_parameter_and_fails_on_a_short_polynomial():
         model.svh({**LINEAR, "ron": [40.0]}, 25.0)
 
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
-
-
-@needs_icarus
 def test_linear_model_holds_the_attenuated_sine(tmp_path):
     amplitude = 0.5
     held = model_bench.run_model(tmp_path, LINEAR, frequency=50e6 * 7 / 64, amplitude=amplitude, count=64)
@@ -203,14 +198,12 @@ def test_linear_model_holds_the_attenuated_sine(tmp_path):
     assert result.fundamental_amplitude == pytest.approx(0.93 * 2 * amplitude, rel=0.01)
 
 
-@needs_icarus
 def test_model_output_falls_as_the_input_rises(tmp_path):
     held = model_bench.run_model(tmp_path, LINEAR, frequency=50e6 * 1 / 64, amplitude=0.5, count=64)
     phases = 2 * math.pi * (np.arange(64) + 2) / 64
     assert np.corrcoef(held, np.sin(phases))[0, 1] < -0.99
 
 
-@needs_icarus
 def test_static_cubic_injection_gives_its_third_harmonic(tmp_path):
     # A cubic of c3 (u - VDD/2)^3 per side, whose inputs move in opposite
     # directions, adds 2 c3 A^3 / 4 at the third harmonic of the difference.
@@ -228,15 +221,12 @@ def test_static_cubic_injection_gives_its_third_harmonic(tmp_path):
     assert ratio_db == pytest.approx(expected, abs=0.3)
 
 
-@needs_icarus
 def test_model_run_fails_on_bad_parameters(tmp_path):
     with pytest.raises(MeasurementError):
         model_bench.run_model(tmp_path, {**LINEAR, "rtop": float("nan")})
 
 
 def test_ngspice_failure_is_an_error(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.skip("ngspice is not installed")
     deck = tmp_path / "broken.sp"
     deck.write_text("broken deck\nr1 a 0 1k\n.control\nset num_threads=1\ntran 1n 10n\nwrite out.raw v(nowhere)\n.endc\n.end\n")
     with pytest.raises(MeasurementError):

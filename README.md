@@ -131,7 +131,22 @@ record "Crossings of the specification's ranges"). `make tables` sweeps the sizi
 models, and `python3 tools/cb_sweep.py --corner typical` repeats the CB sweep
 of the design note. `make datasheet-rows` writes the datasheet's table of rows
 from a sign-off run folder and `make plots` its plots (both take
-`RUN=folder RUN_NAME=name`, by default `build/signoff/sarp` as run R4).
+`RUN=folder RUN_NAME=name`, by default `build/signoff/sarp` as run R6).
+`make fault-model` plants the one-unit CB in a copy and shows that the model
+fitted there moves against the fit of the last sign-off run (CI runs it after
+the sign-off), and `make model-sweeps` runs the model's SFDR against input
+frequency and amplitude with 4096-point records at every corner, from the
+fits of a sign-off run (record "Model SFDR sweeps", outside CI).
+
+## Real-number model
+
+`model/sarp_frontend.sv` models both sides for SAR-level simulation in Icarus,
+with parameters that the model bench (`model` in `signoff/sarp.toml`) fits at
+each corner from transistor runs: a slow ramp through the front end, a DC
+sweep of the main switch and a small-signal run of one array. The bench then
+runs the model and the transistors on the sfdr stimulus and prints both
+SFDRs. The datasheet (section Real-number model) lists the ports, the
+equations and the agreement at each corner.
 
 ## Tools
 
@@ -144,6 +159,8 @@ The project needs these on the machine:
 - ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 - KLayout, Magic and netgen, which signoff runs on the drawn pair for DRC,
   extraction and LVS.
+- Icarus Verilog (`iverilog`, `vvp`) for the real-number model; `.ci/run`
+  installs it from the distribution's packages where it is missing.
 - Python 3.11 with the packages in `requirements.txt` (numpy, spicelib,
   matplotlib, pytest, klayout, gdstk), all from PyPI.
 
@@ -188,11 +205,11 @@ and `hold` follows once both main gates are down.
 | Phase | Rises | Falls |
 |---|---|---|
 | smp | clock rise | clock fall, first of all |
-| rst | with smp | about 2.1 ns after trk rises |
+| rst | 459 ps after smp | about 2.1 ns after trk rises |
 | pre | 220 ps after hold falls | after six delay stages, 1.39 ns |
 | trk | 179 ps after pre falls | 274 ps after smp falls |
 | hld | 189 ps after trk falls | clock rise |
-| hold | two delay stages after hld (689 ps), once the gates are below 0.5 V | clock rise |
+| hold | two delay stages after hld (703 ps), once the gates are below 0.5 V | clock rise |
 
 The figures are at typical, from the phases bench (schematic). The design note
 (section Phases) gives them in full, and the `phase_*` rows hold them at every
