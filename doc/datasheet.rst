@@ -13,7 +13,7 @@ tells the CDAC when the bottom plates are its own. The front end is built for
 1.08 to 1.32 V and -40 to 125 C.
 
 Every figure in this datasheet names the run that made it and what was
-simulated. Run R4 is ``signoff run signoff/sarp.toml``, which ended in
+simulated. Run R7 is ``signoff run signoff/sarp.toml``, which ended in
 ``SIGNOFF OPEN``. "Pair extracted" means that both sides' bootstrapped and
 top-plate switches (``sarp_pair``) were simulated from their layout extraction,
 capacitance only, inside the whole front end, while the phase generator and the
@@ -150,12 +150,12 @@ record "Crossings of the specification's ranges"), and every row but
      - wcs
 
 The vgs bench ramps each leg from VSS to VDD, and over that whole range the
-main switch keeps at least 0.859 VDD of gate drive (fast, run R4, pair
+main switch keeps at least 0.859 VDD of gate drive (fast, run R7, pair
 extracted). The linearity and SFDR figures are given for the 2.0 Vpp full
 scale only.
 
 A 100 MHz clock has been simulated at the typical corner only, for the
-``sfdr_100`` stretch row. At that rate the phases bench (run R4, schematic)
+``sfdr_100`` stretch row. At that rate the phases bench (run R7, schematic)
 releases the strong top-plate switch only 0.80 ns before the sampling edge at
 typical, against the 2 ns that ``phase_rst`` asks at 50 MHz, and 0.30 ns after
 it at slow and slow_cold.
@@ -166,7 +166,7 @@ to VDD across the main switch, and no bench has checked such a step. The
 fastest input that the benches apply in track, and through hold as well, is a
 full-scale sine near Nyquist, which slews up to 77 mV/ns on each leg at
 50 MS/s. In hold it leaves a held ripple of -86.3 dB of the input at slow,
-the worst corner (``feedthrough``, run R4, pair extracted). The function and
+the worst corner (``feedthrough``, run R7, pair extracted). The function and
 settling benches step their input with 100 ps edges 1.5 ns before the clock's
 rising edge, after the held value has been read. The stress bench steps each
 leg from rail to rail in 100 ps, 3 ns before the clock's rising edge, and the
@@ -210,10 +210,10 @@ stages later, once both main gates are below 0.5 V.
 .. figure:: plots/phases.png
 
    Phases over two clock periods at typical, from the phases bench.
-   Schematic, run R5, plotted by ``tools/plot_phases.py``.
+   Schematic, run R7, plotted by ``tools/plot_phases.py``.
 
 The diagram is not to scale. The times below are at typical from the rising
-edge of ``smp``, computed from the intervals of the phases bench in run R4
+edge of ``smp``, computed from the intervals of the phases bench in run R7
 (schematic).
 
 .. list-table:: Events of one period at typical
@@ -262,7 +262,7 @@ edge of ``smp``, computed from the intervals of the phases bench in run R4
      - the next clock rise, ``hld`` and ``hold`` fall
      - 20.00, 20.24, 20.30
 
-.. list-table:: Phase intervals at each corner, phases bench, run R4, schematic
+.. list-table:: Phase intervals at each corner, phases bench, run R7, schematic
    :header-rows: 1
 
    * - Interval
@@ -404,7 +404,7 @@ until the sampling edge, and from then on they follow their bottom plates.
 Over the whole stress bench after power-up no top plate rose more than
 86.8 mV above VDD (slow), which the comparator's input devices see as well.
 
-.. list-table:: Interface figures at each corner, run R4, pair extracted
+.. list-table:: Interface figures at each corner, run R7, pair extracted
    :header-rows: 1
 
    * - Figure
@@ -496,14 +496,15 @@ simulated at that rate (see Operating conditions).
 
    Spectrum of the 64 held samples of the sfdr bench at slow, its worst
    corner, with a full-scale input at 31/64 of the sample rate. The largest
-   spur is the third harmonic, 76.9 dB below the fundamental. Pair extracted,
-   run R4, plotted by ``tools/plot_spectrum.py``.
+   spur is the third harmonic, 76.9 dB below the fundamental at the bench's
+   20 ps step (76.1 dB at 10 ps, run R6). Pair extracted,
+   run R7, plotted by ``tools/plot_spectrum.py``.
 
 .. figure:: plots/pedestal_seeds.png
 
    Differential held pedestal of the 30 mismatch seeds of the pedestal bench
    at typical, with the input at +0.9 of full scale. Mean 148 uV, sigma
-   60 uV. Pair extracted, run R4, plotted by ``tools/plot_pedestal.py``.
+   60 uV. Pair extracted, run R7, plotted by ``tools/plot_pedestal.py``.
 
 The pedestal's mean is not mismatch but a systematic difference between the
 two sides of the extracted pair, and most of its spread comes from the weak
@@ -574,14 +575,109 @@ sine at 31/64 of 50 MS/s, 64 samples after two periods), runs the sfdr
 bench's deck on the transistors in the same command, and prints both SFDRs,
 their difference and every fitted parameter.
 
-.. list-table:: Model against transistors on the sfdr stimulus, run R5
+.. list-table:: Model against transistors on the sfdr stimulus, runs R7 and R6
    :header-rows: 1
 
    * - Corner
      - Model SFDR (dB)
-     - Transistor SFDR (dB), pair extracted
-     - Difference (dB), ``model_agreement`` at most 3
-   MODEL_ROWS
+     - Transistor SFDR (dB), 20 ps step, run R7
+     - Difference (dB), ``model_agreement`` at most 3, run R7
+     - Transistor SFDR (dB), 10 ps step, run R6
+     - Difference (dB), run R6
+   * - typical
+     - 86.37
+     - 85.16
+     - 1.21
+     - 84.80
+     - 1.57
+   * - slow
+     - 75.75
+     - 76.85
+     - 1.10
+     - 76.13
+     - 0.38
+   * - fast
+     - 81.95
+     - 82.23
+     - 0.28
+     - 82.63
+     - 0.68
+   * - slow_cold
+     - 78.55
+     - 78.73
+     - 0.18
+     - 78.21
+     - 0.34
+
+The model's figures are the same in both runs, which fitted it alike. The
+sign-off's transistor runs use a 20 ps maximum step, whose numerical error
+moves the SFDR by up to 0.7 dB. Run R6 made them at 10 ps, where they hold
+within 0.01 dB of 5 ps (note "SFDR moved with the time step"), and the model
+agrees with those within 1.6 dB as well.
+
+.. list-table:: Fitted parameters at each corner, model bench, run R7 (transistors, pair extracted)
+   :header-rows: 1
+
+   * - Parameter
+     - typical
+     - slow
+     - fast
+     - slow_cold
+   * - Final VGS at Vin = VDD (VDD)
+     - 0.877
+     - 0.889
+     - 0.864
+     - 0.883
+   * - On-resistance at VDD/2 (ohm)
+     - 36.9
+     - 56.2
+     - 28.5
+     - 50.5
+   * - On-resistance at VDD (ohm)
+     - 48.2
+     - 74.1
+     - 36.3
+     - 73.5
+   * - Attenuation k at u = 0
+     - 0.9337
+     - 0.9383
+     - 0.9275
+     - 0.9389
+   * - tau at VDD/2 (ns)
+     - 0.70
+     - 1.26
+     - 0.45
+     - 0.65
+   * - tau_ramp at VDD/2 (ns)
+     - 0.43
+     - 0.92
+     - 0.27
+     - 0.41
+   * - eta
+     - 0.916
+     - 0.930
+     - 0.904
+     - 0.965
+   * - Cs (pF)
+     - 0.999
+     - 1.098
+     - 0.901
+     - 1.097
+   * - Top-plate path to VDD (ohm)
+     - 615
+     - 747
+     - 532
+     - 695
+
+Each model run folder of a sign-off holds the fit as ``sarp_parameters.svh``,
+which the testbench includes, and as ``model_parameters.json``. A run of the
+model at one corner, for example with the fit of run R7 at slow:
+
+.. code-block:: text
+
+   iverilog -g2012 -I build/signoff/sarp/spec/model/slow -o sarp_model.vvp \
+       model/sarp_frontend.sv model/sarp_frontend_tb.sv
+   vvp -n sarp_model.vvp +frequency=24.21875e6 +amplitude=0.5 +count=64 +output=held.txt
 
 Both the model and the transistors put their largest spur at the third
 harmonic at every corner. The note "Model SFDR off by up to 12 dB before the
@@ -592,20 +688,30 @@ in the settling time constant moves the model's SFDR by at most 0.7 dB.
 
    Main-switch on-resistance and VGS at the sampling instant against the
    input at each corner, from the model bench's ramp and switch sweep.
-   Transistors, pair extracted, run R5, plotted by ``tools/plot_switch.py``.
+   Transistors, pair extracted, run R7, plotted by ``tools/plot_switch.py``.
 
 Records too long for the sign-off use the model. ``make model-sweeps`` runs
 4096-point records against input frequency up to Nyquist and against
 amplitude at each corner, with the fits of a sign-off run. The record "Model
-SFDR sweeps" holds its table.
+SFDR sweeps" holds its table, failures too. At slow the model falls to
+68.4 dB at 1 MHz, which the transistors' static linearity (35 uV at slow)
+does not support: the model's gate rises too late early in track, so its
+bottom plate is not quite settled at a slow input (note "Model too
+pessimistic at low input frequencies at slow"). Its slow curve below about
+20 MHz is pessimistic, and the other corners and the region near Nyquist
+stand.
 
 .. figure:: plots/model_sfdr_vs_frequency.png
 
    SFDR of the model against input frequency at full scale, 4096-point
-   records. Model, with the fits of run R5, plotted by
+   records. Model, with the fits of run R6, which are those of run R7 as
+   well, plotted by
    ``tools/model_sweeps.py``.
 
 The planted fault ``fault_cb_one_unit`` builds CB of one unit in place of ten
 in both the netlist and the layout script. The sign-off catches it by the
-settling row at slow, and ``make fault-model`` shows that the model moves
-with it: FAULT_LINE
+settling row at slow (24.0 mV against 200 uV, run R7), and
+``make fault-model`` shows that the model moves with it. Fitted in a patched copy at typical, the final
+VGS at Vin = VDD falls from 0.877 VDD as built (the fit of run R6) to
+0.486 VDD, and the model's SFDR from 86.4 dB to 45.4 dB (model, pair
+extracted, ``python3 tests/fault_cb_model.py --run build/r6``).

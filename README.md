@@ -22,8 +22,10 @@ inn --25 ohm-->|--> sarp_bootstrap (N) --> botn ==sarp_caparray== topn <-- sarp_
 
 ## Results
 
-Every figure of the front end below comes from one `signoff run
-signoff/sarp.toml` (run R4 below) with the matched pair (`sarp_pair`)
+This is the short version: the datasheet (`doc/datasheet.rst`) gives every
+row at every corner, the interface and the model. Every figure of the front
+end below comes from one `signoff run
+signoff/sarp.toml` (run R7 below) with the matched pair (`sarp_pair`)
 **extracted** from its layout, capacitance only, inside the whole front end.
 The phase generator and the arrays stay **schematics** with estimated wire
 loads, so signoff prints such rows as "on the schematic". The phase rows
@@ -37,7 +39,7 @@ because every failure there is on that list.
 | function_typical | at most 1000 uV | 36.6 uV | 36.6 uV (typical only) | pair extracted | met |
 | function | at most 1000 uV | 36.6 uV | 107.8 uV (fast) | pair extracted | met |
 | startup | at most 3 cycles | 0 | 0 (every corner) | pair extracted | met |
-| sfdr | at least 66 dB | 85.2 dB | 76.9 dB (slow) | pair extracted | met |
+| sfdr | at least 66 dB | 85.2 dB | 76.9 dB (slow); 76.1 dB at a 10 ps step (run R6) | pair extracted | met |
 | vgs_track | at least 0.85 VDD | 0.873 VDD | 0.859 VDD (fast) | pair extracted | met |
 | settling | at most 200 uV, slow corner | | 1.4 uV (slow); end-of-track error 22.7 uV | pair extracted | met |
 | lv_stress | at least 0 mV | -79.9 mV | -123.7 mV (fast) | pair extracted | pending |
@@ -45,7 +47,7 @@ because every failure there is on that list.
 | noise (an estimate from .noise) | at most 125 uV at 125 C | 111.7 uV | 116.2 uV (fast) | schematic (both sides' blocks) | met |
 | pedestal | within 1000 uV, 3 sigma about the mean | -33 to 329 uV over 30 seeds (mean 148, sigma 60) | | pair extracted | met |
 | power | at most 250 uW, typical | 100.6 uW | | pair extracted | met |
-| model_agreement | at most 3 dB | no model yet | | | pending |
+| model_agreement | at most 3 dB | 1.21 dB (model 86.4, transistors 85.2 dB) | 1.21 dB (typical) | model against pair extracted | met |
 | feedthrough (stretch) | at most -66 dB | -89.9 dB | -86.3 dB (slow) | pair extracted | met |
 | sfdr_100 (stretch) | at least 72 dB, typical | 75.3 dB | | pair extracted | met |
 | cdac_top (project) | at least 0 mV | 59.2 mV | 27.5 mV (slow) | pair extracted | met |
@@ -65,7 +67,9 @@ because every failure there is on that list.
 about 0.2 V below VSS while the gate is pulled down. Three recorded attempts
 either kept the drag or cost the hold gap at slow_cold; the design note's
 section Layout and the note "CB's bottom dragged below VSS at release, pair
-extracted" give the figures. `model_agreement` waits for the real-number model. The pedestal's spread comes
+extracted" give the figures. The SFDR figures carry up to 0.7 dB of numerical error at the
+bench's 20 ps step, which a 10 ps step removes at a CPU cost that CI cannot
+take (note "SFDR moved with the time step"). The pedestal's spread comes
 mostly from the weak top-plate switches' mismatch (design note, section
 Pedestal and mismatch).
 
@@ -84,10 +88,14 @@ comes from its last run, `signoff run signoff/sarp_pair.toml`, which ended in
 | pair_vgs (project) | at least 0.85 VDD: 0.880 VDD at typical, 0.868 VDD at fast (worst), extracted |
 | fault_tie_ring | caught: without the tie ring, `make rules` reports LU.b |
 
-The planted fault of the front end, `fault_guard_gate`, ties the recharge
-device's gate to VDD in both the netlist and the layout script, so that LVS
-still matches. In run R4 it was caught by `vgs_track`: 0.007 VDD at slow_cold with the fault
-in, against 0.880 VDD without it.
+The planted faults of the front end are patches to both the netlist and the
+layout script, so that LVS still matches, and the sign-off catches both by
+the settling row at slow in run R7. `fault_guard_gate` ties the recharge
+device's gate to VDD (108.7 mV against 200 uV; `vgs_track` also shows it, at
+0.007 VDD at slow_cold in run R4). `fault_cb_one_unit` builds CB of one unit
+in place of ten (24.0 mV), and `make fault-model` shows that the model fitted
+with it moves: its final VGS at Vin = VDD falls from 0.877 to 0.486 VDD and
+its SFDR from 86.4 to 45.4 dB, at typical.
 
 The crossings of the specification's ranges (fast and hot at both supplies,
 slow and cold at the high supply, and passives against transistors) are run
@@ -98,18 +106,19 @@ specification's ranges" in `doc/` gives every figure.
 
 | Run | What | Wall time | CPU time (user) |
 |---|---|---|---|
-| R2, `signoff run signoff/sarp.toml` before the last layout change, on a machine shared with a few single runs | the front end, four corners, pair extracted, and the planted fault | 26.8 min | 169 min |
-| R4, `signoff run signoff/sarp.toml`, the run of the table above, sharing the 8 cores with X2 | the same | 46.0 min | 206 min |
+| R4, `signoff run signoff/sarp.toml` before the model, sharing the 8 cores with X2 | the front end, four corners, pair extracted, and one planted fault | 46.0 min | 206 min |
 | X2, `make crossings`, sharing the 8 cores with R4 | six crossings, six benches | 32.9 min | 118 min |
+| R6, `signoff run signoff/sarp.toml` with both SFDR benches at a 10 ps step, machine otherwise quiet | the front end with the model bench and two planted faults | 32.5 min | 217.5 min |
+| R7, `signoff run signoff/sarp.toml`, the run of the table above, beside two runs at low priority (the model sweeps and `make fault-model`) | the same, SFDR benches at 20 ps | 23.3 min | 168 min |
 | `signoff run signoff/sarp_pair.toml` | DRC, LVS, extraction and pair_vgs of the pair | 24 s | 1.5 min |
-| CI, `bash .ci/run` on a clean clone with an empty HOME, nothing else running, twice, on two commits that differ only in their docs | everything that `make check` runs; the front end ended in `SIGNOFF OPEN`, the pair in `SIGNOFF PASS` | 27.2 and 24.6 min | 179 and 159 min (and under 1 min of system time) |
+| CI, `bash .ci/run` on a clean clone with an empty HOME, nothing else running | everything that `make check` runs | CI_WALL | CI_CPU |
 
-CI runs `make check` (the tests, our own layout rules, then both sign-offs)
-on 8 cores. The CPU time is the figure to watch on a smaller machine: at 2
-cores the wall time is about the CPU time over 2, 80 to 90 minutes. The four
-stress runs (reltol 1e-6, about 12 minutes each with the pair extracted), the four SFDR runs and
-the 30 pedestal seeds take most of it. The user time of a run grows when other
-runs share the machine, as R4 shows.
+CI runs `make check` (the tests, our own layout rules, both sign-offs, then
+`make fault-model`) on 8 cores. The CPU time is the figure to watch on a
+smaller machine: at 2 cores the wall time is about the CPU time over 2. The
+eight SFDR runs (four in the sfdr bench, four in the model bench), the four
+stress runs (reltol 1e-6) and the 30 pedestal seeds take most of it. The
+user time of a run grows when other runs share the machine.
 
 ## Commands
 
@@ -146,7 +155,10 @@ each corner from transistor runs: a slow ramp through the front end, a DC
 sweep of the main switch and a small-signal run of one array. The bench then
 runs the model and the transistors on the sfdr stimulus and prints both
 SFDRs. The datasheet (section Real-number model) lists the ports, the
-equations and the agreement at each corner.
+equations and the agreement at each corner. At slow the model is pessimistic
+below about 20 MHz (68.4 dB at 1 MHz in the sweeps), because its gate rises
+too late early in track (note "Model too pessimistic at low input
+frequencies at slow"); that fix is not built.
 
 ## Tools
 
@@ -228,24 +240,25 @@ can't compute come from the `sarp` Python package (`python3 -m sarp.post BENCH`)
 
 | Bench | Stimulus | Figures | Time at typical |
 |---|---|---|---|
-| function | 8 differential DC levels over full scale, one a period, each step 1.5 ns before the clock rises | worst deviation from the best line (uV), gain, offset, hold_margin_ps, cbb_pre_mv | 4.1 min |
-| sfdr | coherent sine, 64 held samples after two warm-up periods, fin = 31/64 fs | SFDR (dB) | 18.6 min |
-| sfdr100 | the same at 100 MS/s | SFDR (dB) | 8.0 min |
-| vgs | from power-up, inp ramps 0 to VDD and inn VDD to 0 over 40 periods; the first sample is left out | least VGS at the sampling edge over VDD | 11.1 min |
-| settling | full-scale steps both ways, 1.5 ns before the clock rises | error against a sample three periods after each step (uV), and the end-of-track error | 2.8 min (slow) |
-| stress | supply ramp, sine, both rails, rail-to-rail steps in hold; reltol 1e-6, trtol 1 | least lv and hv margin (mV), top plate above VDD while rst is high, least top plate in hold | 21.5 min |
+| function | 8 differential DC levels over full scale, one a period, each step 1.5 ns before the clock rises | worst deviation from the best line (uV), gain, offset, hold_margin_ps, cbb_pre_mv | 1.2 min |
+| sfdr | coherent sine, 64 held samples after two warm-up periods, fin = 31/64 fs, 20 ps step | SFDR (dB) | 6.2 min |
+| sfdr100 | the same at 100 MS/s, 10 ps step | SFDR (dB) | 6.1 min (typical) |
+| vgs | from power-up, inp ramps 0 to VDD and inn VDD to 0 over 40 periods; the first sample is left out | least VGS at the sampling edge over VDD | 2.8 min |
+| settling | full-scale steps both ways, 1.5 ns before the clock rises | error against a sample three periods after each step (uV), and the end-of-track error | 1.1 min |
+| stress | supply ramp, sine, both rails, rail-to-rail steps in hold; reltol 1e-6, trtol 1 | least lv and hv margin (mV), top plate above VDD while rst is high, least top plate in hold | 8.7 min |
 | noise | .noise in the frozen state of the sampling instant (track, strong reset off, weak reset on, main gates pinned at their bootstrapped level from a transient) at 125 C; both sides are schematics | sampled noise (uV, an estimate), kT/(Cs+Ctop) | 2 s |
-| pedestal | DC at +0.9 of full scale, 30 mismatch seeds | held step across the smp edge, top - g bottom (uV) | 81 s a seed, 30 seeds |
-| power | full-scale sine near Nyquist, 10 periods | supply power (uW) | 2.1 min |
-| startup | supply ramp from 0 in 200 ns with the clock running | cycles to 1 mV of steady state | 4.8 min |
-| feedthrough | sine with the clock stopped in hold | held ripple over input (dB) | 1.7 min |
-| cdac | ten upward SAR bit trials for three inputs | top-plate margin below VDD (mV) | 1.0 min |
-| phases, phases_startup | the phase generator alone | phase intervals, power, periods to the right sequence | 1.3 min and 2.3 min |
+| pedestal | DC at +0.9 of full scale, 30 mismatch seeds | held step across the smp edge, top - g bottom (uV) | 29 s a seed, 30 seeds |
+| power | full-scale sine near Nyquist, 10 periods | supply power (uW) | 1.3 min (typical) |
+| startup | supply ramp from 0 in 200 ns with the clock running | cycles to 1 mV of steady state | 1.0 min |
+| feedthrough | sine with the clock stopped in hold | held ripple over input (dB) | 1.0 min |
+| cdac | ten upward SAR bit trials for three inputs | top-plate margin below VDD (mV) | 0.5 min |
+| phases, phases_startup | the phase generator alone | phase intervals, power, periods to the right sequence | 1.2 min and 1.9 min |
+| model | a ramp through the front end, a switch sweep and an array run, the fit, the model in Icarus, then the sfdr deck on the transistors | model and transistor SFDR (dB), their difference, every fitted parameter | 8.0 min |
 | pair_vgs (signoff/sarp_pair.toml) | the pair alone, phases from kit inverters, inputs at VSS, VDD/2 and VDD | least VGS at the sampling edge over VDD | 21 s for four corners |
 
-The times are the wall time of the typical run of each bench in run R4, with
-the pair extracted and with the crossings (run X2) sharing the 8 cores, so
-each is about twice what it takes alone. Each ngspice run is single-threaded.
+The times are the wall time of each bench's run at slow in run R7 (at typical
+where a bench runs there alone), with the pair extracted and the 8 cores
+shared by the whole sign-off. Each ngspice run is single-threaded.
 The SFDR record has 64 samples because one 128-sample run with the pair
 extracted took 20 minutes of CPU time at slow.
 
