@@ -77,8 +77,8 @@ def write_table(arguments, results):
         "",
         f"The real-number model of every corner, with the parameters that the model bench fitted in run "
         f"{arguments.name}, sampled a coherent sine at 50 MS/s over {COUNT}-point records "
-        f"(`make model-sweeps`). Every figure here is from the model. The amplitude is per side, "
-        f"{FULL_SCALE} V being the full 2 Vpp differential input.",
+        f"(`make model-sweeps RUN={arguments.run} RUN_NAME={arguments.name}`). Every figure here is from "
+        f"the model. The amplitude is per side, {FULL_SCALE} V being the full 2 Vpp differential input.",
         "",
         "SFDR against input frequency, full scale",
         "----------------------------------------",

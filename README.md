@@ -111,7 +111,7 @@ specification's ranges" in `doc/` gives every figure.
 | R6, `signoff run signoff/sarp.toml` with both SFDR benches at a 10 ps step, machine otherwise quiet | the front end with the model bench and two planted faults | 32.5 min | 217.5 min |
 | R7, `signoff run signoff/sarp.toml`, the run of the table above, beside two runs at low priority (the model sweeps and `make fault-model`) | the same, SFDR benches at 20 ps | 23.3 min | 168 min |
 | `signoff run signoff/sarp_pair.toml` | DRC, LVS, extraction and pair_vgs of the pair | 24 s | 1.5 min |
-| CI, `bash .ci/run` on a clean clone with an empty HOME, nothing else running | everything that `make check` runs | CI_WALL | CI_CPU |
+| CI, `bash .ci/run` on a clean clone of commit 10544d4 with an empty HOME, nothing else running | everything that `make check` runs; the front end ended in `SIGNOFF OPEN` (only `lv_stress`, pending), the pair in `SIGNOFF PASS`, and `make fault-model` passed | 26.3 min | 174.5 min (and 0.6 min of system time) |
 
 CI runs `make check` (the tests, our own layout rules, both sign-offs, then
 `make fault-model`) on 8 cores. The CPU time is the figure to watch on a
@@ -140,7 +140,7 @@ record "Crossings of the specification's ranges"). `make tables` sweeps the sizi
 models, and `python3 tools/cb_sweep.py --corner typical` repeats the CB sweep
 of the design note. `make datasheet-rows` writes the datasheet's table of rows
 from a sign-off run folder and `make plots` its plots (both take
-`RUN=folder RUN_NAME=name`, by default `build/signoff/sarp` as run R6).
+`RUN=folder RUN_NAME=name`, by default `build/signoff/sarp` as run R7).
 `make fault-model` plants the one-unit CB in a copy and shows that the model
 fitted there moves against the fit of the last sign-off run (CI runs it after
 the sign-off), and `make model-sweeps` runs the model's SFDR against input
