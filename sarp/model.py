@@ -19,6 +19,9 @@ TRAJECTORY_STEP = 0.1e-9
 SETTLING_SPAN = (0.1, 0.005)
 LEAST_LAG = 3e-3
 SLOPE_SPAN = 1e-9
+RAMP_VECTORS = ["v(clk)", "v(xdut.trk)", "v(xdut.smp)", "v(hold)", "v(dacp)"] + [
+    f"v({node})" for side in "pn" for node in
+    (f"in{side}", f"bot{side}", f"top{side}", f"xdut.xpair.xbs{side}.gate", f"xdut.xpair.xbs{side}.cbb")]
 
 
 @dataclass(frozen=True)
@@ -54,11 +57,6 @@ def polyfit(x, y, degree, name):
 
 def polyval(coefficients, x):
     return np.polynomial.polynomial.polyval(x, coefficients)
-
-
-def edges_after(time, wave, threshold, rising, after):
-    found = samples.edges(time, wave, threshold, rising)
-    return found[found > after]
 
 
 def phase_edges(data, vdd):
@@ -100,10 +98,10 @@ def timing(edges):
     }
 
 
-def ramp_records(data, vdd, side, first_hold=1):
+def ramp_records(data, vdd, side, edges=None, first_hold=1):
     """Every held sample of one side after the first, with the track-mode state at its sampling instant."""
     time = data["time"]
-    edges = phase_edges(data, vdd)
+    edges = phase_edges(data, vdd) if edges is None else edges
     vin, bottom, top = data[f"v(in{side})"], data[f"v(bot{side})"], data[f"v(top{side})"]
     gate, cbb = data[f"v(xdut.xpair.xbs{side}.gate)"], data[f"v(xdut.xpair.xbs{side}.cbb)"]
     dac = data["v(dacp)"]
@@ -275,8 +273,7 @@ def read_sweep(path):
         raise MeasurementError(f"{path}: unreadable sweep ({error})") from None
     if table.shape[1] != 2 or table.shape[0] < 4:
         raise MeasurementError(f"{path}: expected two columns of at least 4 rows, found shape {table.shape}")
-    table = checks.vector(table[:, 0], "vin"), checks.vector(table[:, 1], "current")
-    vin, current = table
+    vin, current = checks.vector(table[:, 0], "vin"), checks.vector(table[:, 1], "current")
     restarts = np.flatnonzero(np.diff(vin) < 0)
     inner = int(restarts[0]) + 1 if restarts.size else vin.size
     if vin.size % inner:
@@ -312,13 +309,13 @@ def fit_switch(vin_axis, vgs_axis, current, vds, vgs_final):
             "gate": [float(value) for value in solution]}
 
 
-def fit_corner(records, sides, edges, vdd, cs, switch):
-    """Every model parameter of one corner, from both sides' ramp records pooled."""
-    k, k_level, injection = fit_hold(records, vdd, sides)
+def fit_corner(positive, negative, edges, vdd, cs, gate, switch):
+    """Every model parameter of one corner, from both sides' ramp records pooled, the gate's fit and the switch's."""
+    records = positive + negative
+    k, k_level, injection = fit_hold(records, vdd, ["p"] * len(positive) + ["n"] * len(negative))
     parameters = {"vdd": vdd, "cs": cs, "attenuation": k, "attenuation_level": k_level, "ct": cs * (1.0 - k) / k,
                   "injection": injection, "rtop": fit_top_path(records, vdd, cs)}
-    parameters.update(fit_gate([r for r, side in zip(records, sides) if side == sides[0]],
-                               [r for r, side in zip(records, sides) if side != sides[0]]))
+    parameters.update(gate)
     parameters.update(timing(edges))
     parameters.update(switch)
     return parameters

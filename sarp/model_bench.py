@@ -142,19 +142,14 @@ def array_capacitance(folder, header, netlist):
 def fit(folder, header, netlist, vdd):
     """Every parameter of the corner, from the ramp run, the switch sweep and the array."""
     raw = ngspice(compose(RAMP_DECK, Path(folder) / "fit_ramp.sp", header, netlist), folder, "fit_ramp.raw")
-    run = Run(folder)
-    names = ["v(clk)", "v(xdut.trk)", "v(xdut.smp)", "v(hold)", "v(dacp)"]
-    names += [f"v({node})" for side in "pn" for node in
-              (f"in{side}", f"bot{side}", f"top{side}", f"xdut.xpair.xbs{side}.gate", f"xdut.xpair.xbs{side}.cbb")]
-    data = run.raw(raw.name, names)
-    positive, negative = model.ramp_records(data, vdd, "p"), model.ramp_records(data, vdd, "n")
-    records = positive + negative
-    sides = ["p"] * len(positive) + ["n"] * len(negative)
+    data = Run(folder).raw(raw.name, model.RAMP_VECTORS)
+    edges = model.phase_edges(data, vdd)
+    positive, negative = model.ramp_records(data, vdd, "p", edges), model.ramp_records(data, vdd, "n", edges)
     gate = model.fit_gate(positive, negative)
     vin, vgs, current = switch_sweep(folder, header, netlist, vdd)
     switch = model.fit_switch(vin, vgs, current, SWEEP_VDS, gate["vgs_final"])
     cs = array_capacitance(folder, header, netlist)
-    return model.fit_corner(records, sides, model.phase_edges(data, vdd), vdd, cs, switch)
+    return model.fit_corner(positive, negative, edges, vdd, cs, gate, switch)
 
 
 def run_model(folder, parameters, frequency=SFDR_FREQUENCY, amplitude=SFDR_AMPLITUDE, count=SFDR_COUNT,

@@ -6,7 +6,6 @@ the fault is made here in a patched copy of the project.
 
 import argparse
 import json
-import re
 import shutil
 import subprocess
 import sys
@@ -41,24 +40,25 @@ def copy_project(target):
 
 
 def fit(copy, corner):
-    done = subprocess.run(["signoff", "sim", "signoff/model_fit.toml", "model_fit", "--corner", corner],
-                          cwd=copy, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    (copy / "model_fit.log").write_text(text)
-    figures = dict(re.findall(r"\b(model_sfdr_db|fit_vgs_at_vdd)=([-+0-9.eE]+)", text.replace(" = ", "=")))
-    if len(figures) != 2:
-        raise RuntimeError(f"{copy.name}: the model fit printed no figures; see {copy / 'model_fit.log'}")
-    return {name: float(value) for name, value in figures.items()}
+    """The fit with the fault, made by the model bench in the patched copy."""
+    output = Path("build") / "signoff" / "model_fit"
+    done = subprocess.run(["signoff", "sim", "signoff/model_fit.toml", "model_fit", "--corner", corner,
+                           "--out", str(output)], cwd=copy, capture_output=True, text=True)
+    (copy / "model_fit.log").write_text(done.stdout + done.stderr)
+    path = copy / output / "spec" / "model_fit" / corner / "model_parameters.json"
+    if not path.is_file():
+        raise RuntimeError(f"{copy.name}: the model fit wrote no parameters; see {copy / 'model_fit.log'}")
+    return path
 
 
-def as_built(run, corner, build):
-    """The sign-off run's fit, and the model's SFDR with it."""
-    path = Path(run) / "spec" / "model" / corner / "model_parameters.json"
+def figures(path, folder):
+    """The fitted final VGS at Vin = VDD, and the model's SFDR with the fit in a file."""
     try:
-        parameters = json.loads(path.read_text())
+        parameters = json.loads(Path(path).read_text())
     except (OSError, ValueError) as error:
-        raise RuntimeError(f"no fit as built in {path} ({error}); run the sign-off first") from None
-    held = model_bench.run_model(build, parameters)
+        raise RuntimeError(f"no fit in {path} ({error})") from None
+    folder.mkdir(parents=True, exist_ok=True)
+    held = model_bench.run_model(folder, parameters)
     return {"model_sfdr_db": spectrum.sfdr(held, coherent=True).sfdr_db,
             "fit_vgs_at_vdd": float(model.polyval(parameters["vgs_final"], parameters["vdd"])) / parameters["vdd"]}
 
@@ -79,9 +79,10 @@ def main():
         return 1
 
     try:
-        before = as_built(arguments.run, arguments.corner, build)
+        before = figures(Path(arguments.run) / "spec" / "model" / arguments.corner / "model_parameters.json",
+                         build / "as_built")
         subprocess.run(["make", "layout"], cwd=faulty, check=True, stdout=subprocess.DEVNULL)
-        after = fit(faulty, arguments.corner)
+        after = figures(fit(faulty, arguments.corner), build / "with_fault")
     except (RuntimeError, MeasurementError, subprocess.CalledProcessError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -16,28 +16,27 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from sarp import MeasurementError, model  # noqa: E402
+from sarp.model_bench import SWEEP_VDS, SWEEP_VGS  # noqa: E402
 from sarp.post import Run  # noqa: E402
 
 CORNERS = ("typical", "slow", "fast", "slow_cold")
-NAMES = ["v(clk)", "v(xdut.trk)", "v(xdut.smp)", "v(hold)", "v(dacp)"] + [
-    f"v({node})" for side in "pn" for node in
-    (f"in{side}", f"bot{side}", f"top{side}", f"xdut.xpair.xbs{side}.gate", f"xdut.xpair.xbs{side}.cbb")]
 
 
 def corner_curves(folder):
     parameters = json.loads((folder / "model_parameters.json").read_text())
     vdd = parameters["vdd"]
     os.environ["SIGNOFF_VDD"] = repr(vdd)
-    data = Run(folder).raw("fit_ramp.raw", NAMES)
+    data = Run(folder).raw("fit_ramp.raw", model.RAMP_VECTORS)
+    edges = model.phase_edges(data, vdd)
     curves = []
     for side in "pn":
-        records = model.ramp_records(data, vdd, side)
+        records = model.ramp_records(data, vdd, side, edges)
         vin = model.column(records, "vin")
         order = np.argsort(vin)
         axis, current = model.read_sweep(folder / f"switch_{side}.txt")
-        vgs_axis = np.linspace(0.0, 1.6, current.shape[0])
+        vgs_axis = np.linspace(*SWEEP_VGS, current.shape[0])
         vgs = model.column(records, "vgs")[order]
-        conductance = np.abs(current) / 1e-3
+        conductance = np.abs(current) / SWEEP_VDS
         ron = [1.0 / np.interp(gate, vgs_axis, conductance[:, np.argmin(np.abs(axis - v))])
                for v, gate in zip(vin[order], vgs)]
         curves.append((vin[order], vgs, np.array(ron)))
