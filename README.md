@@ -111,7 +111,7 @@ specification's ranges" in `doc/` gives every figure.
 | R6, `signoff run signoff/sarp.toml` with both SFDR benches at a 10 ps step, machine otherwise quiet | the front end with the model bench and two planted faults | 32.5 min | 217.5 min |
 | R7, `signoff run signoff/sarp.toml`, the run of the table above, beside two runs at low priority (the model sweeps and `make fault-model`) | the same, SFDR benches at 20 ps | 23.3 min | 168 min |
 | `signoff run signoff/sarp_pair.toml` | DRC, LVS, extraction and pair_vgs of the pair | 24 s | 1.5 min |
-| CI, `bash .ci/run` on a clean clone of commit 10544d4 with an empty HOME, nothing else running | everything that `make check` runs; the front end ended in `SIGNOFF OPEN` (only `lv_stress`, pending), the pair in `SIGNOFF PASS`, and `make fault-model` passed | 26.3 min | 174.5 min (and 0.6 min of system time) |
+| CI, `bash .ci/run` on clean clones of commits 10544d4 and 071a628 with an empty HOME, nothing else running | everything that `make check` runs; the front end ended in `SIGNOFF OPEN` (only `lv_stress`, pending), the pair in `SIGNOFF PASS`, and `make fault-model` passed, with the same figures both times | 26.3 and 26.4 min | 174.5 and 174.4 min (and under 1 min of system time) |
 
 CI runs `make check` (the tests, our own layout rules, both sign-offs, then
 `make fault-model`) on 8 cores. The CPU time is the figure to watch on a
@@ -223,7 +223,7 @@ and `hold` follows once both main gates are down.
 | hld | 189 ps after trk falls | clock rise |
 | hold | two delay stages after hld (703 ps), once the gates are below 0.5 V | clock rise |
 
-The figures are at typical, from the phases bench (schematic). The design note
+The figures are at typical, from the phases bench in run R7 (schematic). The design note
 (section Phases) gives them in full, and the `phase_*` rows hold them at every
 corner.
 
