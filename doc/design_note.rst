@@ -234,6 +234,41 @@ falls at slow_cold) was rerun on a copy of ``benches/stress.sp`` with
 read 14.4 mV (schematic). The note "Stress peaks read low at the bench's time
 step" has the table of settings.
 
+Junction bias and device names
+------------------------------
+
+The stress bench also reports ``junction_forward_mv``, the largest forward bias
+of any source or drain junction over the whole record. The floating wells of the
+bootstrapped nodes make this worth watching, since a kick that takes a p+ region
+above its n-well injects into the substrate. Every junction is read with the
+anode first:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Junctions read (anode - cathode)
+   * - sg13_lv_pmos, sg13_hv_pmos
+     - s - b, d - b, and 0 - b for the n-well on the substrate
+   * - sg13_lv_nmos, sg13_hv_nmos
+     - b - s, b - d
+   * - ddnwpsub
+     - substrate - NWell
+
+The figure is negative when no junction is ever forward biased. The line
+``junction worst:`` below it names the device, the terminal (``s``, ``d`` or
+``well``), the bias and its time.
+
+With the pair extracted, Magic gives every finger its own device (``x18``), so
+the post renames them after ``spice/sarp_pair.spice``. The fingers with the
+same model, gate, bulk, l and source and drain in either order are summed, and
+they take the name of the one schematic device with those terminals whose w
+the sum matches within 1 %. Source and drain are turned to face as drawn, so
+a finger reports ``vgs`` and ``s`` as the schematic device would. A finger that
+matches nothing, such as a tied-off dummy, keeps its own name with ``(no
+schematic match)`` after it, and one whose terminals fit several schematic
+devices gets ``(several schematic matches)``.
+
 Bootstrap capacitor
 -------------------
 

@@ -14,6 +14,7 @@ from sarp.rawfile import read_raw
 BOLTZMANN = 1.380649e-23
 FULL_SCALE = 1.0
 GATE_OFF = 0.5
+PAIR_SCHEMATIC = Path("spice/sarp_pair.spice")
 SOURCES = ("v(sp)", "v(sn)")
 STAIRCASE = [-FULL_SCALE + 2 * FULL_SCALE * k / 7 for k in range(8)]
 
@@ -186,10 +187,13 @@ def settling_figures(run):
 
 def stress_figures(run):
     texts = [(run.folder / "run.sp").read_text(), (run.folder / "cells.spice").read_text()]
-    devices = [device for device in stress.flatten(texts) if device.name.startswith("xdut.")]
+    names = stress.schematic_names(texts, stress.read_cells(PAIR_SCHEMATIC), "sarp_pair")
+    devices = [device for device in stress.flatten(texts, names=names) if device.name.startswith("xdut.")]
+    junctions = [junction for junction in stress.junctions(texts, names=names)
+                 if junction.name.startswith("xdut.")]
     if not devices:
         raise MeasurementError("no device of the front end found in the netlist")
-    node_names = stress.nodes(devices)
+    node_names = stress.nodes(devices + junctions)
     data = run.raw("stress.raw", node_names + ["topp", "topn", "hold", "xdut.rst"])
     voltages = {name: data[name] for name in node_names}
     voltages["time"] = data["time"]
@@ -200,6 +204,12 @@ def stress_figures(run):
         if entry is not None:
             print(f"{label} worst: {entry.device.name} {entry.pair} {entry.largest:.4f} V "
                   f"at {entry.time * 1e9:.2f} ns")
+
+    bias = stress.forward_bias(junctions, voltages)
+    worst = bias.worst
+    print_figure("junction_forward_mv", bias.forward_mv)
+    print(f"junction worst: {worst.junction.name} {worst.junction.terminal} {worst.forward:.4f} V "
+          f"at {worst.time * 1e9:.2f} ns")
 
     # The strong reset switch is on while rst is high, and only then does a top
     # plate above VDD reach its gate-drain rating. Later in track and after smp

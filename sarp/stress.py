@@ -1,7 +1,9 @@
-"""Terminal-voltage stress of every MOS device in a flattened netlist."""
+"""Terminal-voltage stress and junction bias of every kit device in a flattened netlist."""
 
+import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
+from pathlib import Path
 
 import numpy as np
 
@@ -14,9 +16,11 @@ MOS_RATINGS = {
     "sg13_hv_pmos": "hv",
 }
 
+WELL_CELL = "ddnwpsub"
+
 # Every other subcircuit of the SG13G2 ngspice models, skipped when instantiated
 OTHER_KIT_CELLS = frozenset({
-    "bondpad", "cap_cmim", "cap_rfcmim", "cparasitic", "dantenna", "ddnwpsub",
+    "bondpad", "cap_cmim", "cap_rfcmim", "cparasitic", "dantenna",
     "diodevdd_2kv", "diodevdd_4kv", "diodevss_2kv", "diodevss_4kv", "dpantenna",
     "dpwdnw", "isolbox", "nmoscl_2", "nmoscl_4", "npn13g2", "npn13g2_5t", "npn13g2l",
     "npn13g2l_5t", "npn13g2v", "npn13g2v_5t", "ntap1", "pnpmpa", "ptap1", "rhigh",
@@ -25,6 +29,7 @@ OTHER_KIT_CELLS = frozenset({
 
 GROUND = frozenset({"0", "gnd"})
 PAIRS = ("vgs", "vgd", "vds")
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
 @dataclass(frozen=True)
@@ -37,10 +42,32 @@ class Device:
     g: str
     s: str
     b: str
+    w: str | None = None
+    l: str | None = None
 
     @property
     def rating(self):
         return MOS_RATINGS[self.model]
+
+
+@dataclass(frozen=True)
+class Well:
+    """One ddnwpsub cell, an n-well on the p-substrate."""
+
+    name: str
+    model: str
+    nwell: str
+    substrate: str
+
+
+@dataclass(frozen=True)
+class Junction:
+    """One pn junction of a device, forward biased while v(anode) is above v(cathode)."""
+
+    name: str
+    terminal: str
+    anode: str
+    cathode: str
 
 
 @dataclass(frozen=True)
@@ -87,6 +114,27 @@ def _least(entry, rating):
     return entry.margin_mv
 
 
+@dataclass(frozen=True)
+class JunctionBias:
+    """Largest forward bias of one junction over the record."""
+
+    junction: Junction
+    forward: float
+    time: float
+
+
+@dataclass(frozen=True)
+class JunctionResult:
+    """Most forward-biased junction and the table behind it."""
+
+    table: tuple
+    worst: JunctionBias
+
+    @property
+    def forward_mv(self):
+        return 1e3 * self.worst.forward
+
+
 @dataclass
 class _Subcircuit:
     name: str
@@ -94,15 +142,36 @@ class _Subcircuit:
     cards: list
 
 
-def flatten(netlist_text, top_instances=None, title=True):
-    """Kit MOS devices of a netlist, expanded through every subcircuit level."""
-    texts = [netlist_text] if isinstance(netlist_text, str) else list(netlist_text)
-    if not texts:
-        raise MeasurementError("no netlist text given")
+def flatten(netlist_text, top_instances=None, title=True, names=None):
+    """Kit MOS devices of a netlist, expanded through every subcircuit level.
 
-    cards = []
-    for number, text in enumerate(texts):
-        cards.extend(_cards(text, f"text {number + 1}", title and number == 0))
+    names maps a subcircuit to {device: (new name, source and drain swapped)} for the devices it holds
+    directly, as schematic_names gives it.
+    """
+    devices = [part for part in _parts(netlist_text, top_instances, title, names) if isinstance(part, Device)]
+    if not devices:
+        raise MeasurementError("netlist holds no kit MOS device")
+    return devices
+
+
+def junctions(netlist_text, top_instances=None, title=True, names=None):
+    """Source, drain and n-well junctions of the kit devices and ddnwpsub cells, expanded as flatten does."""
+    found = []
+    for part in _parts(netlist_text, top_instances, title, names):
+        if isinstance(part, Well):
+            found.append(Junction(part.name, "well", part.substrate, part.nwell))
+        elif part.model.endswith("pmos"):
+            found += [Junction(part.name, "s", part.s, part.b), Junction(part.name, "d", part.d, part.b),
+                      Junction(part.name, "well", "0", part.b)]
+        else:
+            found += [Junction(part.name, "s", part.b, part.s), Junction(part.name, "d", part.b, part.d)]
+    if not found:
+        raise MeasurementError("netlist holds no kit MOS device or ddnwpsub cell")
+    return found
+
+
+def _parts(netlist_text, top_instances, title, names):
+    cards = _texts_cards(netlist_text, title)
     subcircuits, top, global_nets = _collect(cards)
 
     if top_instances is not None:
@@ -113,18 +182,110 @@ def flatten(netlist_text, top_instances=None, title=True):
             raise MeasurementError(f"no top-level instance {missing[0]}")
         top = [(where, tokens) for where, tokens in top if tokens[0] in chosen]
 
-    devices = []
-    _expand(top, "", {}, subcircuits, global_nets, devices, ())
-    if not devices:
-        raise MeasurementError("netlist holds no kit MOS device")
-    return devices
+    parts = []
+    _expand(top, "", {}, subcircuits, global_nets, names or {}, parts, ())
+    return parts
 
 
-def nodes(devices):
-    """Non-ground drain, gate and source nodes of the devices, in first-use order."""
+def _texts_cards(netlist_text, title):
+    texts = [netlist_text] if isinstance(netlist_text, str) else list(netlist_text)
+    if not texts:
+        raise MeasurementError("no netlist text given")
+    cards = []
+    for number, text in enumerate(texts):
+        cards.extend(_cards(text, f"text {number + 1}", title and number == 0))
+    return cards
+
+
+def read_cells(path):
+    """A cell netlist file and the files it includes, as texts."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasurementError(f"can't read {path}: {error.strerror}") from None
+    texts = [text]
+    for name in re.findall(r"^[ \t]*\.include[ \t]+['\"]?([^'\"\s]+)", text, re.MULTILINE | re.IGNORECASE):
+        texts += read_cells(path.parent / name)
+    return texts
+
+
+def schematic_names(netlist_text, schematic_text, cell, title=True):
+    """Schematic names of the devices of an extracted cell, in the form flatten takes.
+
+    The fingers that the netlist's cell holds directly are grouped by model, gate, bulk, l and their
+    source and drain in either order. A group takes the name of the one schematic device with the same
+    terminals whose w is the group's summed w within 1 %. ddnwpsub cells match on their two nets.
+    """
+    drawn = []
+    for part in _cell_parts(schematic_text, cell, False):
+        if isinstance(part, Well):
+            drawn.append(replace(part, nwell=_flat(part.nwell), substrate=_flat(part.substrate)))
+        else:
+            drawn.append(replace(part, d=_flat(part.d), g=_flat(part.g), s=_flat(part.s), b=_flat(part.b)))
+    known = {part.name for part in drawn}
+
+    groups = {}
+    for part in _cell_parts(netlist_text, cell, title):
+        if part.name not in known:
+            groups.setdefault(_signature(part), []).append(part)
+
+    names = {}
+    for signature, fingers in groups.items():
+        candidates = [part for part in drawn if _signature(part) == signature]
+        if len(candidates) == 1 and isinstance(candidates[0], Device):
+            width = sum(_value(finger.w, f"w of {finger.name}") for finger in fingers)
+            drawn_width = _value(candidates[0].w, f"w of {candidates[0].name}")
+            if not math.isclose(width, drawn_width, rel_tol=0.01):
+                candidates = []
+
+        for finger in fingers:
+            if len(candidates) == 1:
+                match = candidates[0]
+                swapped = isinstance(match, Device) and finger.d != match.d
+                names[finger.name] = (match.name, swapped)
+            else:
+                note = "several schematic matches" if candidates else "no schematic match"
+                names[finger.name] = (f"{finger.name} ({note})", False)
+    return {cell: names}
+
+
+def _cell_parts(netlist_text, cell, title):
+    subcircuits, _, global_nets = _collect(_texts_cards(netlist_text, title))
+    if cell not in subcircuits:
+        raise MeasurementError(f"netlist defines no subcircuit {cell}")
+    definition = subcircuits[cell]
+    parts = []
+    _expand(definition.cards, "", {port: port for port in definition.ports}, subcircuits, global_nets, {},
+            parts, (cell,))
+    return parts
+
+
+def _flat(net):
+    # Extraction keeps the schematic's nets below the cell, with '_' for the hierarchy's '.'
+    return net.replace(".", "_")
+
+
+def _signature(part):
+    if isinstance(part, Well):
+        return part.model, part.nwell, part.substrate
+    length = round(_value(part.l, f"l of {part.name}") * 1e9, 3)
+    return part.model, part.g, part.b, frozenset((part.d, part.s)), length
+
+
+def _value(text, what):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text or "")
+    if not match:
+        raise MeasurementError(f"{what} is {text!r}, not a number")
+    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
+
+
+def nodes(parts):
+    """Non-ground nodes that the margins of devices or the bias of junctions read, in first-use order."""
     found = {}
-    for device in devices:
-        for node in (device.d, device.g, device.s):
+    for part in parts:
+        terminals = (part.anode, part.cathode) if isinstance(part, Junction) else (part.d, part.g, part.s)
+        for node in terminals:
             if node not in GROUND:
                 found.setdefault(node, None)
     return list(found)
@@ -138,30 +299,11 @@ def margins(devices, voltages, vdd, lv_margin_over_vdd=0.1, hv_limit=3.3):
     vdd = checks.number(vdd, "vdd")
     lv_limit = vdd + checks.number(lv_margin_over_vdd, "lv_margin_over_vdd")
     hv_limit = checks.number(hv_limit, "hv_limit")
-
-    waves = {}
-    for key, wave in voltages.items():
-        name = "".join(str(key).split()).lower()
-        bracketed = re.fullmatch(r"v\((.+)\)", name)
-        waves[bracketed.group(1) if bracketed else name] = wave
-    if "time" not in waves:
-        raise MeasurementError("voltages hold no time vector")
-    time = checks.time_base(waves["time"])
-
-    checked = {}
-
-    def node_wave(device, node):
-        if node in GROUND:
-            return np.zeros(time.size)
-        if node not in checked:
-            if node not in waves:
-                raise MeasurementError(f"no waveform for node {node} of {device.name}")
-            checked[node] = checks.matching(time, waves[node], f"v({node})")
-        return checked[node]
+    time, node_wave = _waves(voltages)
 
     table = []
     for device in devices:
-        drain, gate, source = (node_wave(device, node) for node in (device.d, device.g, device.s))
+        drain, gate, source = (node_wave(node, device.name) for node in (device.d, device.g, device.s))
         stresses = {"vgs": np.abs(gate - source), "vgd": np.abs(gate - drain), "vds": np.abs(drain - source)}
         peaks = {pair: float(stresses[pair].max()) for pair in PAIRS}
         pair = max(PAIRS, key=lambda name: peaks[name])
@@ -175,6 +317,46 @@ def margins(devices, voltages, vdd, lv_margin_over_vdd=0.1, hv_limit=3.3):
         if rating not in least or entry.margin_mv < least[rating].margin_mv:
             least[rating] = entry
     return StressResult(tuple(table), least.get("lv"), least.get("hv"))
+
+
+def forward_bias(junctions, voltages):
+    """Largest v(anode) - v(cathode) of every junction over the record, and the largest of all."""
+    junctions = list(junctions)
+    if not junctions:
+        raise MeasurementError("no junctions given")
+    time, node_wave = _waves(voltages)
+
+    table = []
+    for junction in junctions:
+        forward = node_wave(junction.anode, junction.name) - node_wave(junction.cathode, junction.name)
+        peak = int(np.argmax(forward))
+        table.append(JunctionBias(junction, float(forward[peak]), float(time[peak])))
+    return JunctionResult(tuple(table), max(table, key=lambda entry: entry.forward))
+
+
+def _waves(voltages):
+    """Time base and a reader of node waveforms, keyed bare or as v(node) in any case."""
+    waves = {}
+    for key, wave in voltages.items():
+        name = "".join(str(key).split()).lower()
+        bracketed = re.fullmatch(r"v\((.+)\)", name)
+        waves[bracketed.group(1) if bracketed else name] = wave
+    if "time" not in waves:
+        raise MeasurementError("voltages hold no time vector")
+    time = checks.time_base(waves["time"])
+
+    checked = {}
+
+    def node_wave(node, owner):
+        if node in GROUND:
+            return np.zeros(time.size)
+        if node not in checked:
+            if node not in waves:
+                raise MeasurementError(f"no waveform for node {node} of {owner}")
+            checked[node] = checks.matching(time, waves[node], f"v({node})")
+        return checked[node]
+
+    return time, node_wave
 
 
 def _cards(text, label, has_title):
@@ -308,7 +490,7 @@ def _collect(cards):
     return subcircuits, top, global_nets
 
 
-def _expand(cards, prefix, ports, subcircuits, global_nets, devices, stack):
+def _expand(cards, prefix, ports, subcircuits, global_nets, names, parts, stack):
     def net(name):
         if name in GROUND:
             return "0"
@@ -316,6 +498,7 @@ def _expand(cards, prefix, ports, subcircuits, global_nets, devices, stack):
             return name
         return ports.get(name, prefix + name)
 
+    renamed = names.get(stack[-1], {}) if stack else {}
     for where, tokens in cards:
         letter = tokens[0][0]
         if letter == "m":
@@ -327,11 +510,19 @@ def _expand(cards, prefix, ports, subcircuits, global_nets, devices, stack):
         if len(head) < 2:
             raise MeasurementError(f"{where}: instance {tokens[0]} names no subcircuit")
         name, connections, cell = prefix + head[0], [net(node) for node in head[1:-1]], head[-1]
+        local, swapped = renamed.get(head[0], (head[0], False))
 
         if cell in MOS_RATINGS:
             if len(connections) != 4:
                 raise MeasurementError(f"{where}: {name} has {len(connections)} nodes, {cell} needs d g s b")
-            devices.append(Device(name, cell, *connections))
+            if swapped:
+                connections[0], connections[2] = connections[2], connections[0]
+            sizes = dict(token.split("=", 1) for token in tokens[len(head):] if "=" in token)
+            parts.append(Device(prefix + local, cell, *connections, sizes.get("w"), sizes.get("l")))
+        elif cell == WELL_CELL:
+            if len(connections) != 2:
+                raise MeasurementError(f"{where}: {name} has {len(connections)} nodes, {cell} needs nwell sub")
+            parts.append(Well(prefix + local, cell, *connections))
         elif cell in OTHER_KIT_CELLS:
             continue
         elif cell in subcircuits:
@@ -342,6 +533,6 @@ def _expand(cards, prefix, ports, subcircuits, global_nets, devices, stack):
                 raise MeasurementError(
                     f"{where}: {name} has {len(connections)} nodes, {cell} has {len(definition.ports)} ports")
             _expand(definition.cards, name + ".", dict(zip(definition.ports, connections)),
-                    subcircuits, global_nets, devices, stack + (cell,))
+                    subcircuits, global_nets, names, parts, stack + (cell,))
         else:
             raise MeasurementError(f"{where}: {name} instantiates {cell}, which is neither defined nor a kit cell")

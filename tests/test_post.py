@@ -1,5 +1,7 @@
 """Tests of the bench post figures that are not plain library calls."""
 
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -166,3 +168,72 @@ def test_pair_vgs_fails_on_missing_raw(monkeypatch, tmp_path, capsys):
     (tmp_path / "pair_vgs.raw").write_text("not a raw file\n")
     assert post.main(["pair_vgs"]) == 1
     assert "pair_vgs" in capsys.readouterr().err
+
+
+PAIR_PORTS = "vdd vss inp inn botp botn topp topn pre pre_b trk trk_b hld_b smp rst"
+
+STRESS_DECK = f"""* stress run of an extracted pair
+.subckt sarp_frontend vdd vss inp inn topp topn
+xpair vdd vss inp inn botp botn topp topn pre pre_b trk trk_b hld_b smp rst sarp_pair
+.ends
+xdut vdd 0 inp inn topp topn sarp_frontend
+"""
+
+# xlift and xprot of xbsp, every finger facing away from the schematic but one
+STRESS_CELLS = f"""* sarp_pair, extracted by Magic
+.subckt sarp_pair {PAIR_PORTS}
+X4 xbsp_cbt xbsp_lift xbsp_gate xbsp_cbt sg13_lv_pmos w=4u l=0.13u
+X6 xbsp_pmid xbsp_guard xbsp_gate xbsp_gate sg13_hv_pmos w=2u l=0.4u
+X72 xbsp_gate xbsp_guard xbsp_pmid xbsp_gate sg13_hv_pmos w=2u l=0.4u
+X141 xbsp_pmid xbsp_guard xbsp_gate xbsp_gate sg13_hv_pmos w=2u l=0.4u
+X182 xbsp_pmid xbsp_guard xbsp_gate xbsp_gate sg13_hv_pmos w=2u l=0.4u
+.ends sarp_pair
+"""
+
+
+class StressRun:
+    def __init__(self, folder):
+        self.folder, self.vdd = folder, 1.2
+        time = np.linspace(0.0, 500e-9, 501)
+        levels = {"vdd": 1.2, "xdut.xpair.xbsp_cbt": 1.2, "xdut.xpair.xbsp_gate": 1.2, "xdut.xpair.xbsp_pmid": 1.2,
+                  "xdut.xpair.xbsp_lift": 0.6, "xdut.xpair.xbsp_guard": 0.6, "topp": 0.6, "topn": 0.6}
+        self.waves = {name: np.full(time.size, level) for name, level in levels.items()}
+        self.waves["time"] = time
+        self.waves["xdut.rst"] = np.where(time > 250e-9, 1.2, 0.0)
+        self.waves["hold"] = np.where(time > 400e-9, 1.2, 0.0)
+
+        # xlift's gate against its drawn source cbt, xprot's against pmid, then pmid forward
+        self.waves["xdut.xpair.xbsp_lift"][100] = -0.2
+        self.waves["xdut.xpair.xbsp_gate"][100] = 1.0
+        self.waves["xdut.xpair.xbsp_guard"][200] = 3.0
+        self.waves["xdut.xpair.xbsp_pmid"][200] = 1.0
+        self.waves["xdut.xpair.xbsp_pmid"][300] = 1.5
+
+    def raw(self, name, vectors):
+        assert name == "stress.raw"
+        return {vector: self.waves[vector] for vector in ["time", *vectors]}
+
+
+def test_stress_names_schematic_devices(monkeypatch, tmp_path, capsys):
+    (tmp_path / "run.sp").write_text(STRESS_DECK)
+    (tmp_path / "cells.spice").write_text(STRESS_CELLS)
+    monkeypatch.chdir(pathlib.Path(__file__).resolve().parent.parent)
+    post.stress_figures(StressRun(tmp_path))
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:7] == [
+        "lv_margin_mv = -100",
+        "hv_margin_mv = 1300",
+        "lv worst: xdut.xpair.xbsp.xlift vgs 1.4000 V at 100.00 ns",
+        "hv worst: xdut.xpair.xbsp.xprot vgs 2.0000 V at 200.00 ns",
+        "junction_forward_mv = 300",
+        "junction worst: xdut.xpair.xbsp.xprot s 0.3000 V at 300.00 ns",
+        "top_over_mv = -600",
+    ]
+
+
+def test_stress_without_pair_fails(monkeypatch, tmp_path):
+    (tmp_path / "run.sp").write_text(STRESS_DECK)
+    (tmp_path / "cells.spice").write_text(STRESS_CELLS.replace("sarp_pair", "other_pair"))
+    monkeypatch.chdir(pathlib.Path(__file__).resolve().parent.parent)
+    with pytest.raises(MeasurementError, match="sarp_pair"):
+        post.stress_figures(StressRun(tmp_path))

@@ -59,6 +59,7 @@ XM3 clkb clk gnd vss sg13_lv_nmos w=1u
 XM4 clkb clk vdd vdd SG13_LV_PMOS w=2u l=0.13u ng=1
 XM5 outp boost top vss sg13_hv_nmos w=1u l=0.45u ng=1
 XM6 boost clk vhigh vhigh sg13_hv_pmos w=1u l=0.4u ng=1
+XW1 boost vss ddnwpsub w=3u l=5u
 .ENDS
 
 Xdut inp outp clk vdd 0 vhigh front gain=2
@@ -88,6 +89,9 @@ Rbs b s 1g
 .ends
 .subckt cap_cmim plus minus w=1u l=1u
 C1 plus minus 60f
+.ends
+.subckt ddnwpsub nwell substrate w=1u l=1u
+R1 nwell substrate 1g
 .ends
 
 Vdd vdd 0 1.2

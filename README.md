@@ -245,7 +245,7 @@ can't compute come from the `sarp` Python package (`python3 -m sarp.post BENCH`)
 | sfdr100 | the same at 100 MS/s, 10 ps step | SFDR (dB) | 6.1 min (typical) |
 | vgs | from power-up, inp ramps 0 to VDD and inn VDD to 0 over 40 periods; the first sample is left out | least VGS at the sampling edge over VDD | 2.8 min |
 | settling | full-scale steps both ways, 1.5 ns before the clock rises | error against a sample three periods after each step (uV), and the end-of-track error | 1.1 min |
-| stress | supply ramp, sine, both rails, rail-to-rail steps in hold; reltol 1e-6, trtol 1 | least lv and hv margin (mV), top plate above VDD while rst is high, least top plate in hold | 8.7 min |
+| stress | supply ramp, sine, both rails, rail-to-rail steps in hold; reltol 1e-6, trtol 1 | least lv and hv margin (mV), largest junction forward bias (mV), top plate above VDD while rst is high, least top plate in hold | 8.7 min |
 | noise | .noise in the frozen state of the sampling instant (track, strong reset off, weak reset on, main gates pinned at their bootstrapped level from a transient) at 125 C; both sides are schematics | sampled noise (uV, an estimate), kT/(Cs+Ctop) | 2 s |
 | pedestal | DC at +0.9 of full scale, 30 mismatch seeds | held step across the smp edge, top - g bottom (uV) | 29 s a seed, 30 seeds |
 | power | full-scale sine near Nyquist, 10 periods | supply power (uW) | 1.3 min (typical) |
