@@ -15,6 +15,7 @@ BOLTZMANN = 1.380649e-23
 FULL_SCALE = 1.0
 GATE_OFF = 0.5
 PAIR_SCHEMATIC = Path("spice/sarp_pair.spice")
+POWERED = 210e-9  # stress bench: the supply ramp ends at 200 ns
 SOURCES = ("v(sp)", "v(sn)")
 STAIRCASE = [-FULL_SCALE + 2 * FULL_SCALE * k / 7 for k in range(8)]
 
@@ -205,17 +206,21 @@ def stress_figures(run):
             print(f"{label} worst: {entry.device.name} {entry.pair} {entry.largest:.4f} V "
                   f"at {entry.time * 1e9:.2f} ns")
 
-    bias = stress.forward_bias(junctions, voltages)
-    worst = bias.worst
-    print_figure("junction_forward_mv", bias.forward_mv)
-    print(f"junction worst: {worst.junction.name} {worst.junction.terminal} {worst.forward:.4f} V "
-          f"at {worst.time * 1e9:.2f} ns")
+    # The whole record, supply ramp included, and the part after the ramp,
+    # where the circuit runs at its supply
+    for figure, label, after in (("junction_forward_mv", "junction worst", None),
+                                 ("junction_operating_mv", "operating junction worst", POWERED)):
+        bias = stress.forward_bias(junctions, voltages, after)
+        worst = bias.worst
+        print_figure(figure, bias.forward_mv)
+        print(f"{label}: {worst.junction.name} {worst.junction.terminal} {worst.forward:.4f} V "
+              f"at {worst.time * 1e9:.2f} ns")
 
     # The strong reset switch is on while rst is high, and only then does a top
     # plate above VDD reach its gate-drain rating. Later in track and after smp
     # falls the plate follows the input and stresses no device.
     time, top = data["time"], np.maximum(data["topp"], data["topn"])
-    powered = time > 210e-9
+    powered = time > POWERED
     reset = powered & (data["xdut.rst"] > run.vdd / 2)
     if not reset.any():
         raise MeasurementError("rst never rises after the supply ramp")

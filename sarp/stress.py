@@ -319,18 +319,22 @@ def margins(devices, voltages, vdd, lv_margin_over_vdd=0.1, hv_limit=3.3):
     return StressResult(tuple(table), least.get("lv"), least.get("hv"))
 
 
-def forward_bias(junctions, voltages):
-    """Largest v(anode) - v(cathode) of every junction over the record, and the largest of all."""
+def forward_bias(junctions, voltages, after=None):
+    """Largest v(anode) - v(cathode) of every junction over the record, or over its part after a time,
+    and the largest of all."""
     junctions = list(junctions)
     if not junctions:
         raise MeasurementError("no junctions given")
     time, node_wave = _waves(voltages)
+    kept = np.ones(time.size, dtype=bool) if after is None else time > checks.number(after, "after")
+    if not kept.any():
+        raise MeasurementError(f"the record ends at {time[-1]:.4g} s, before {after:.4g} s")
 
     table = []
     for junction in junctions:
-        forward = node_wave(junction.anode, junction.name) - node_wave(junction.cathode, junction.name)
+        forward = (node_wave(junction.anode, junction.name) - node_wave(junction.cathode, junction.name))[kept]
         peak = int(np.argmax(forward))
-        table.append(JunctionBias(junction, float(forward[peak]), float(time[peak])))
+        table.append(JunctionBias(junction, float(forward[peak]), float(time[kept][peak])))
     return JunctionResult(tuple(table), max(table, key=lambda entry: entry.forward))
 
 

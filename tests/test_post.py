@@ -190,6 +190,18 @@ X182 xbsp_pmid xbsp_guard xbsp_gate xbsp_gate sg13_hv_pmos w=2u l=0.4u
 .ends sarp_pair
 """
 
+# The schematic that the post reads from spice/ under the working folder
+STRESS_SCHEMATIC = f"""* sarp_pair
+.subckt sarp_bootstrap vdd vss vin vout pre pre_b trk trk_b hld_b
+xprot gate guard pmid gate sg13_hv_pmos w=8u l=0.4u ng=4
+xlift gate lift cbt cbt sg13_lv_pmos w=4u l=0.13u
+.ends sarp_bootstrap
+.subckt sarp_pair {PAIR_PORTS}
+xbsp vdd vss inp botp pre pre_b trk trk_b hld_b sarp_bootstrap
+xbsn vdd vss inn botn pre pre_b trk trk_b hld_b sarp_bootstrap
+.ends sarp_pair
+"""
+
 
 class StressRun:
     def __init__(self, folder):
@@ -202,11 +214,13 @@ class StressRun:
         self.waves["xdut.rst"] = np.where(time > 250e-9, 1.2, 0.0)
         self.waves["hold"] = np.where(time > 400e-9, 1.2, 0.0)
 
-        # xlift's gate against its drawn source cbt, xprot's against pmid, then pmid forward
+        # xlift's gate against its drawn source cbt, xprot's against pmid, then
+        # pmid forward, more during the supply ramp than after it
         self.waves["xdut.xpair.xbsp_lift"][100] = -0.2
         self.waves["xdut.xpair.xbsp_gate"][100] = 1.0
         self.waves["xdut.xpair.xbsp_guard"][200] = 3.0
         self.waves["xdut.xpair.xbsp_pmid"][200] = 1.0
+        self.waves["xdut.xpair.xbsp_pmid"][150] = 1.7
         self.waves["xdut.xpair.xbsp_pmid"][300] = 1.5
 
     def raw(self, name, vectors):
@@ -214,26 +228,32 @@ class StressRun:
         return {vector: self.waves[vector] for vector in ["time", *vectors]}
 
 
-def test_stress_names_schematic_devices(monkeypatch, tmp_path, capsys):
+def stress_folder(tmp_path, cells=STRESS_CELLS):
     (tmp_path / "run.sp").write_text(STRESS_DECK)
-    (tmp_path / "cells.spice").write_text(STRESS_CELLS)
-    monkeypatch.chdir(pathlib.Path(__file__).resolve().parent.parent)
+    (tmp_path / "cells.spice").write_text(cells)
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "sarp_pair.spice").write_text(STRESS_SCHEMATIC)
+    return tmp_path
+
+
+def test_stress_names_schematic_devices(monkeypatch, tmp_path, capsys):
+    monkeypatch.chdir(stress_folder(tmp_path))
     post.stress_figures(StressRun(tmp_path))
     lines = capsys.readouterr().out.splitlines()
-    assert lines[:7] == [
+    assert lines[:9] == [
         "lv_margin_mv = -100",
         "hv_margin_mv = 1300",
         "lv worst: xdut.xpair.xbsp.xlift vgs 1.4000 V at 100.00 ns",
         "hv worst: xdut.xpair.xbsp.xprot vgs 2.0000 V at 200.00 ns",
-        "junction_forward_mv = 300",
-        "junction worst: xdut.xpair.xbsp.xprot s 0.3000 V at 300.00 ns",
+        "junction_forward_mv = 500",
+        "junction worst: xdut.xpair.xbsp.xprot s 0.5000 V at 150.00 ns",
+        "junction_operating_mv = 300",
+        "operating junction worst: xdut.xpair.xbsp.xprot s 0.3000 V at 300.00 ns",
         "top_over_mv = -600",
     ]
 
 
 def test_stress_without_pair_fails(monkeypatch, tmp_path):
-    (tmp_path / "run.sp").write_text(STRESS_DECK)
-    (tmp_path / "cells.spice").write_text(STRESS_CELLS.replace("sarp_pair", "other_pair"))
-    monkeypatch.chdir(pathlib.Path(__file__).resolve().parent.parent)
+    monkeypatch.chdir(stress_folder(tmp_path, STRESS_CELLS.replace("sarp_pair", "other_pair")))
     with pytest.raises(MeasurementError, match="sarp_pair"):
         post.stress_figures(StressRun(tmp_path))

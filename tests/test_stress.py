@@ -297,6 +297,19 @@ def test_forward_bias_takes_the_largest(spikes, worst, index):
     assert result.forward_mv == pytest.approx(300.0 if worst.name == "xw1" else 250.0)
 
 
+def test_forward_bias_after_a_time():
+    # The larger spike lies before the cut and the smaller one after it, and then the other way round
+    spikes = [("nd", 30, -0.25), ("pd", 70, 1.35)]
+    assert forward_bias(JUNCTIONS, junction_waves(spikes), TIME[50]).worst.junction == JUNCTIONS[1]
+    assert forward_bias(JUNCTIONS, junction_waves(spikes), TIME[50]).forward_mv == pytest.approx(150.0)
+    assert forward_bias(JUNCTIONS, junction_waves(spikes)).forward_mv == pytest.approx(250.0)
+    spikes = [("pd", 30, 1.35), ("nd", 70, -0.25)]
+    result = forward_bias(JUNCTIONS, junction_waves(spikes), TIME[50])
+    assert (result.worst.junction, result.worst.time) == (JUNCTIONS[4], pytest.approx(TIME[70]))
+    with pytest.raises(MeasurementError, match="before"):
+        forward_bias(JUNCTIONS, junction_waves(), TIME[-1])
+
+
 def test_reverse_bias_stays_negative():
     result = forward_bias(JUNCTIONS, junction_waves())
     assert result.worst.junction == JUNCTIONS[0]
