@@ -45,9 +45,10 @@ benches: benches/cdac.sp
 benches/cdac.sp: benches/make_cdac.py
 	$(PYTHON) benches/make_cdac.py
 
-# The drawn pair from its script and the kit's PCells, and its picture in doc/plots
+# The drawn pair from its script and the kit's PCells, with the junctions of
+# its wells on CB's top, and its picture in doc/plots
 layout:
-	$(PYTHON) layout/sarp_pair.py --output build/gds/sarp_pair.gds
+	$(PYTHON) layout/sarp_pair.py --output build/gds/sarp_pair.gds --wells spice/sarp_pair_wells.spice
 
 layout-plot: layout
 	$(PYTHON) layout/plot_pair.py --gds build/gds/sarp_pair.gds --output doc/plots/sarp_pair.png

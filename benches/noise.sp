@@ -28,10 +28,10 @@ vpreb pre_b 0 dc {vdd} pwl(0 {vdd} 1.2n {vdd} 1.25n 0 2.6n 0 2.65n {vdd})
 vtrk trk 0 dc {vdd} pwl(0 0 2.8n 0 2.85n {vdd})
 vtrkb trk_b 0 dc 0 pwl(0 {vdd} 2.8n {vdd} 2.85n 0)
 
-xbsp vdd 0 inp botp pre pre_b trk trk_b hld_b sarp_bootstrap
+xbsp vdd 0 inp botp pre pre_b trk trk_b hld_b cbtp sarp_bootstrap
 xcsp topp botp sarp_caparray
 xrsp vdd 0 topp smp rst sarp_bpswitch
-xbsn vdd 0 inn botn pre pre_b trk trk_b hld_b sarp_bootstrap
+xbsn vdd 0 inn botn pre pre_b trk trk_b hld_b cbtn sarp_bootstrap
 xcsn topn botn sarp_caparray
 xrsn vdd 0 topn smp rst sarp_bpswitch
 

@@ -39,7 +39,11 @@ xihldb hld_b hldin vdd 0 sg13g2_inv_4
 xihold hold holdin vdd 0 sg13g2_inv_4
 xiholdb hold_b hold vdd 0 sg13g2_inv_4
 
-xdut vdd 0 inp inn botp botn topp topn pre pre_b trk trk_b hld_b smp rst sarp_pair
+xdut vdd 0 inp inn botp botn topp topn pre pre_b trk trk_b hld_b smp rst cbtp cbtn sarp_pair
+
+* n-well junctions on CB's top, which the extraction leaves out
+.include spice/sarp_pair_wells.spice
+xwells cbtp cbtn 0 sarp_pair_wells
 
 * sampling arrays, and the wire loads that sarp_frontend gives outside the pair
 .include spice/sarp_caparray.spice

@@ -1,8 +1,13 @@
 #!/usr/bin/env python3
-"""Draw sarp_pair: both sides' bootstrapped and top-plate switches as a common-centroid mirror pair."""
+"""Draw sarp_pair: both sides' bootstrapped and top-plate switches as a common-centroid mirror pair.
+
+The junctions of its n-wells on CB's top, which the extraction leaves out, go
+to a netlist of their own for the level above.
+"""
 
 import argparse
 import atexit
+import math
 import os
 import shutil
 import sys
@@ -27,31 +32,31 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
 DEVICES = {
     # sarp_bootstrap
     "xmain": ("nmos", 24, 0.13, 12),
-    "xpre": ("pmosHV", 8, 0.4, 4),
-    "xprot": ("pmosHV", 8, 0.4, 4),
-    "xlift": ("pmos", 4, 0.13, 1),
+    "xpre": ("pmos", 8, 0.13, 4),
+    "xprot": ("pmosHV", 16, 0.4, 8),
+    "xlift": ("pmosHV", 8, 0.4, 4),
     "xguard": ("pmos", 2, 0.13, 1),
-    "xrech": ("pmos", 4, 0.13, 2),
-    "xgpre": ("nmosHV", 0.5, 0.45, 1),
+    "xrech": ("pmosHV", 8, 0.4, 4),
+    "xgpre": ("nmosHV", 1, 0.45, 1),
     "xtgbn": ("nmos", 0.5, 0.8, 1),
     "xtgbp": ("pmos", 0.5, 0.8, 1),
     "xtgln": ("nmos", 0.5, 0.13, 1),
     "xtglp": ("pmos", 0.5, 0.13, 1),
     "xtglt": ("nmos", 0.3, 0.13, 1),
     "xliftp": ("pmos", 0.5, 0.13, 1),
-    "xlifth": ("pmos", 1, 0.13, 1),
+    "xlifth": ("pmos", 2, 0.13, 1),
     "xgdhv": ("nmosHV", 16, 0.45, 8),
-    "xgdlv": ("nmos", 8, 0.13, 4),
-    "xgrhv": ("nmosHV", 1, 0.45, 1),
+    "xgdlv": ("nmos", 12, 0.13, 6),
+    "xgdlf": ("nmos", 4, 0.13, 2),
+    "xgrhv": ("nmosHV", 4, 0.45, 2),
     "xgrp": ("nmos", 0.5, 0.13, 1),
-    "xgrh": ("nmos", 0.5, 0.13, 1),
-    "xcbd": ("nmos", 1, 0.13, 1),
-    "xreln1": ("nmos", 1, 0.13, 1),
-    "xreln2": ("nmos", 1.5, 0.13, 1),
-    "xrelp1": ("pmos", 3, 0.13, 2),
-    "xrelp2": ("pmos", 3, 0.13, 2),
-    "xrelbn": ("nmos", 0.3, 0.13, 1),
-    "xrelbp": ("pmos", 0.6, 0.13, 1),
+    "xgrh": ("nmos", 2, 0.13, 1),
+    "xcbd": ("nmos", 0.5, 0.13, 1),
+    "xcbr": ("nmos", 1, 0.13, 1),
+    "xreln": ("nmos", 1, 0.13, 1),
+    "xrelp": ("pmos", 3, 0.13, 2),
+    "xrelbn": ("nmos", 0.5, 0.13, 1),
+    "xrelbp": ("pmos", 1, 0.13, 1),
     # sarp_bpswitch
     "xrw": ("rppd", 1, 1.65, 1),
     "xweak": ("pmos", 16, 0.13, 8),
@@ -69,7 +74,7 @@ DEVICES = {
     "xsn3": ("nmos", 1, 0.13, 1),
     "xsp3": ("pmos", 4, 0.13, 2),
 }
-CB_UNITS = (2, 5)  # columns, rows of 6.4 um cap_cmim units for each CB
+CB_UNITS = (3, 6)  # columns, rows of 6.4 um cap_cmim units for each CB
 CB_UNIT = 6.4
 
 # Rows from the bottom up. Each side list runs from the centre line outwards
@@ -82,36 +87,35 @@ CB_UNIT = 6.4
 # net) a Metal3 column joining the net's tracks below and above the row,
 # ("well", net, entries) an n-well around its entries, and ("align", name)
 # starts at a device of an earlier row.
+# The PMOS of each side that see more than VDD share one n-well on CB's top,
+# with its tie in the middle (LU.a), because the well's junction loads CB's
+# top and most of it grows with the perimeter. Wiring on the guard and the
+# lift costs the most VGS (at slow_cold the guard's 17 fF cost 0.07 VDD in
+# pair_vgs), so the input gates come right after the gate's pull-down and
+# xlift and xguard close the cbt well, above them.
 SHARED = {"vdd", "vss", "pre", "pre_b", "trk", "trk_b", "hld_b", "smp", "rst"}
-PORTS = {"vin": "in", "vout": "bot", "top": "top"}
+PORTS = {"vin": "in", "vout": "bot", "top": "top", "cbt": "cbt"}
 ROWS = [
     dict(name="bootstrap n", flip=False,
          centre=("xmain", "vin", "gate", "vout", "vss"),
-         side=[("xgdhv", "gdmid", "vdd", "gate"), ("xgdlv", "gdmid", "rel", "vss"),
-               ("xreln1", "vss", "hld_b", "rel"), ("xreln2", "vss", "cbb", "rel"),
-               ("xrelbn", "vss", "rel", "rel_b"), ("jumper", "vss"),
-               ("xgrh", "gmid", "rel", "vss"), ("xgrp", "gmid", "pre", "vss"),
-               ("xgrhv", "gmid", "vdd", "guard"), ("jumper", "guard"),
+         side=[("xgdhv", "gdmid", "vdd", "gate"), ("xgdlv", "gdmid", "rel", "gdlow"),
+               ("xgdlf", "vss", "lift", "gdlow"), ("xgrhv", "gmid", "vdd", "guard"), ("jumper", "guard"),
                ("xgpre", "guard", "trk", "vdd"), ("xtgbn", "vin", "guard", "cbb"),
                ("jumper", "vin"), ("xtgln", "lift", "guard", "cbb"), ("jumper", "lift"),
-               ("xtglt", "lift", "trk", "cbb"),
-               ("xcbd", "vss", "trk_b", "cbb")]),
+               ("xtglt", "lift", "trk", "cbb"), ("xgrh", "gmid", "rel", "vss"),
+               ("xgrp", "gmid", "pre", "vss"), ("xreln", "vss", "hld_b", "rel"),
+               ("xrelbn", "vss", "rel", "rel_b"), ("jumper", "vss"),
+               ("xcbd", "vss", "pre", "cbb"), ("xcbr", "vss", "rel", "cbb")]),
     dict(name="bootstrap p", flip=True, side=[
         ("gap", 1.0),
-        ("well", "gate", [("xprot", "pmid", "guard", "gate"), ("tie", "gate", "back")]),
-        ("gap", 2.0),
-        ("well", "gate", [("xguard", "gate", "lift", "guard"), ("tie", "gate", "back")]),
-        ("jumper", "gate"),
-        ("gap", 2.0),
-        ("well", "cbt", [("xlift", "cbt", "lift", "gate"), ("xrech", "cbt", "gate", "vdd"),
-                         ("tie", "cbt", "back")]),
-        ("gap", 2.0),
-        ("well", "vdd", [("tie", "vdd", "back"), ("xrelp1", "relm", "hld_b", "vdd"),
-                         ("xrelp2", "relm", "cbb", "rel"), ("xrelbp", "vdd", "rel", "rel_b"),
-                         ("xpre", "pmid", "pre_b", "vdd"), ("jumper", "vdd"),
-                         ("xlifth", "vdd", "rel_b", "lift"), ("xliftp", "vdd", "pre_b", "lift"),
-                         ("xtglp", "cbb", "trk_b", "lift"), ("xtgbp", "cbb", "trk_b", "vin"),
-                         ("tie", "vdd", "back")])]),
+        ("well", "cbt", [("xpre", "pmid", "pre_b", "vdd"), ("xprot", "pmid", "guard", "gate"),
+                         ("xrech", "cbt", "gate", "vdd"), ("tie", "cbt", "back"),
+                         ("xlift", "cbt", "lift", "gate"), ("xguard", "gate", "lift", "guard")]),
+        ("jumper", "gate"), ("jumper", "vdd"),
+        ("well", "vdd", [("tie", "vdd", "back"), ("xlifth", "vdd", "rel_b", "lift"),
+                         ("xliftp", "vdd", "pre_b", "lift"), ("xtglp", "cbb", "trk_b", "lift"),
+                         ("xtgbp", "cbb", "trk_b", "vin"), ("xrelbp", "vdd", "rel", "rel_b"),
+                         ("xrelp", "vdd", "hld_b", "rel"), ("tie", "vdd", "back")])]),
     dict(name="top-plate p", flip=False, well="vdd",
          centre=("xweak", "vdd", "drvw", "topw", "vdd"),
          side=[("tie", "vdd", "back"), ("xstrong", "vdd", "drvs", "top"),
@@ -137,17 +141,17 @@ ROWS = [
 # between vss and rel, away from the phases that fall at the end of track,
 # because every kick below VSS there lands across xcbd and xtglp. The lift
 # and the guard float between pre falling and trk rising, so neither lies
-# beside pre or trk: the lift lies between vdd and hld_b, which is still at
-# that instant and whose fall in hold helps the lift down with CB's bottom,
-# and each guard between its gate and its bottom plate. With the lift beside
-# trk and a guard beside pre, the wiring kicked the lift 0.1 V above VDD and
-# the guard 80 mV below VSS at that instant. Beside trk_b instead of hld_b,
-# the lift slowed the release by 46 ps at slow_cold.
+# beside pre or trk. The lift lies between rel and vdd, which are both still
+# at that instant, and rel rises at the start of hold just ahead of xlifth,
+# which must raise the lift before the gate's pull-down may act. Each guard
+# lies between its gate and its bottom plate. With the lift beside trk and a
+# guard beside pre, the wiring of an earlier bootstrap kicked the lift 0.1 V
+# above VDD and the guard 80 mV below VSS at that instant.
 CHANNELS = [
-    ["vss", "gdmid_p gmid_p guard_p lift_p", "inp", "inn", "gdmid_n gmid_n guard_n lift_n"],
-    ["vss", "cbb", "rel", "pre inp inn", "gate_p", "guard_p", "botp", "botn", "guard_n", "gate_n",
-     "trk", "vdd", "lift", "hld_b", "trk_b", "rel_b", "pre_b"],
-    ["gate relm", "pmid", "cbt", "cbb", "vdd"],
+    ["vss", "gdmid_p guard_p lift_p", "inp", "gmid", "inn", "gdmid_n guard_n lift_n"],
+    ["vss", "cbb", "rel", "lift", "vdd", "gdlow inp inn", "pre", "gate_p", "guard_p", "botp", "botn", "guard_n",
+     "gate_n", "trk", "hld_b", "trk_b", "rel_b", "pre_b"],
+    ["gate", "pmid", "cbt", "cbb", "vdd"],
     ["drvw_p", "topw_p", "topp topn", "topw_n", "drvw_n", "drvs", "ss2 sw2", "ss1 sw1", "rst", "smp"],
     ["vss"],
 ]
@@ -165,6 +169,7 @@ PITCH = 0.8  # of the Metal2 tracks
 WIRE = 0.3
 GAP = 0.5  # between the parts of a row, 0.9 between thick-oxide ones
 CLEAR = 0.6  # from a row's metal to the nearest track
+VDD_STRAP = 4.5  # width of the Metal4 vdd strap
 PI = 3.141592653589793
 
 
@@ -254,6 +259,8 @@ class Device:
         rect(self.cell, M1, min(back[0][0], back_x - 0.2), -0.70, max(back[-1][2], back_x + 0.2), -0.40)
         rect(self.cell, M1, min(front[0][0], front_x - 0.2), top + 0.60, max(front[-1][2], front_x + 0.2), top + 0.90)
         self.pins = {"back": (back_x, -0.55), "gate": (-0.38, top + 0.25), "front": (front_x, top + 0.75)}
+        self.bars = {"back": (min(back[0][0], back_x - 0.2), max(back[-1][2], back_x + 0.2), -0.55),
+                     "front": (min(front[0][0], front_x - 0.2), max(front[-1][2], front_x + 0.2), top + 0.75)}
 
         # A dummy ties its gate and both bars together on its outer edge
         if dummy:
@@ -286,6 +293,7 @@ class Resistor:
         self.left, self.right, self.height = snap(x0), snap(x1), width
         self.space = GAP
         self.wells = []
+        self.bars = {}
 
 
 class Tie:
@@ -303,6 +311,7 @@ class Tie:
         self.left, self.right, self.height = -0.24, 0.88, 0.64
         self.space = GAP
         self.wells = [(-0.24, -0.24, 0.88, 0.88)]
+        self.bars = {}
 
 
 # Nets
@@ -319,7 +328,7 @@ def track_names(entry):
     names = []
     for word in entry.split():
         whole = word in SHARED or word[-2:] in ("_p", "_n") or word[:-1] in PORTS.values()
-        names += [word] if whole else [f"{word}_p", f"{word}_n"]
+        names += [word] if whole else [side_net(word, "p"), side_net(word, "n")]
     return names
 
 
@@ -331,6 +340,9 @@ class Pair:
         self.top = gdstk.Cell("sarp_pair")
         self.parts = {}
         self.pins = []  # (net, x, y, row, up, centre)
+        self.bars = []  # (net, row, x0, x1, y) of the source and drain bars
+        self.wells = []  # (net, box)
+        self.spans = {}  # (channel, net): x0, x1, y of each track
         self.jumpers = []  # (net, x, row, key)
         self.moves = moves or {}  # jumpers that an earlier drawing moved, by key
         self.moved = {}
@@ -371,6 +383,9 @@ class Pair:
             x, y = part.pins[face]
             up = (face == "back") == flip
             self.pins.append((net, snap(origin + sign_x * x), snap(base + sign_y * y), row, up, centre))
+            if face in part.bars:
+                x0, x1, y = part.bars[face]
+                self.bars.append((net, row, *sorted((snap(origin + sign_x * x0), snap(origin + sign_x * x1))), snap(base + sign_y * y)))
         return [(min(a, c), min(b, d), max(a, c), max(b, d)) for a, b, c, d in
                 ((origin + sign_x * x0, base + sign_y * y0, origin + sign_x * x1, base + sign_y * y1) for x0, y0, x1, y1 in part.wells)]
 
@@ -394,7 +409,7 @@ class Pair:
         for left, side in ((True, "p"), (False, "n")):
             self.side(index, spec["side"], outer, left, side, base, flip, wells if spec.get("well") else None)
         if spec.get("well"):
-            self.well(wells)
+            self.well(wells, spec["well"])
 
     def side(self, index, entries, outer, left, side, base, flip, wells):
         for entry in entries:
@@ -410,7 +425,7 @@ class Pair:
             elif kind == "well":
                 group = []
                 outer = self.side(index, entry[2], outer, left, side, base, flip, group)
-                self.well(group)
+                self.well(group, side_net(entry[1], side))
             else:
                 part = self.part(kind)
                 if kind == "tie":
@@ -427,10 +442,11 @@ class Pair:
         self.extent = max(self.extent, outer)
         return outer
 
-    def well(self, boxes_):
+    def well(self, boxes_, net):
         x0, y0 = min(b[0] for b in boxes_), min(b[1] for b in boxes_)
         x1, y1 = max(b[2] for b in boxes_), max(b[3] for b in boxes_)
         rect(self.top, NWELL, x0, y0, x1, y1)
+        self.wells.append((net, (x0, y0, x1, y1)))
 
     # channels
 
@@ -464,6 +480,7 @@ class Pair:
                 taken.append((x0, x1))
                 rect(self.top, M2, x0, y - WIRE / 2, x1, y + WIRE / 2)
                 self.ends[net] = self.ends.get(net, (x0, x1, y))
+                self.spans[index, net] = (x0, x1, y)
 
                 # stubs: Metal1 up from the row below, Metal3 down from the row above
                 on_ring = net == "vss" and index in (0, len(CHANNELS) - 1)
@@ -484,13 +501,14 @@ class Pair:
         """Metal3 across a row, between its net's tracks in the channels below and above.
 
         It joins a stub of its own net in line with it, or else moves up to
-        1 um along the row until it clears the stubs of other nets. A jumper
-        that moved is noted, and the pair is drawn again so that its tracks
-        reach it.
+        1 um along the row, outwards first so that both sides move alike,
+        until it clears the stubs of other nets. A jumper that moved is
+        noted, and the pair is drawn again so that its tracks reach it.
         """
         low, high = self.track(row, net), self.track(row + 1, net)
         above = [pin[1] for pin in self.pins if pin[0] == net and pin[3] == row + 1 and not pin[4] and abs(pin[1] - x) < 0.6]
-        places = above[:1] + [snap(x + sign * step * 0.05) for step in range(21) for sign in (1, -1)]
+        outwards = 1 if x > 0 else -1
+        places = above[:1] + [snap(x + sign * outwards * step * 0.05) for step in range(21) for sign in (1, -1)]
         place = next((place for place in places if not self.crowds(M3, net, place, low, high)), x)
         if place != x:
             self.moved[key] = x = place
@@ -522,7 +540,10 @@ class Pair:
         unit = self.kit.cell("cmim", w=f"{CB_UNIT:g}u", l=f"{CB_UNIT:g}u")
         pitch = CB_UNIT + 1.2
         height = rows * pitch - 1.2
-        bottom = snap((self.ys[1][0] + self.ys[2][-1]) / 2 - height / 2)
+        low, high = self.ys[0][0] + 1.5, self.ys[-1][0] - 1.5 - height
+        if low > high:
+            raise SystemExit("CB is taller than the rows beside it")
+        bottom = snap(min(max((self.ys[1][0] + self.ys[2][-1]) / 2 - height / 2, low), high))
         for column in range(columns):
             near = inner + 0.6 + column * pitch
             for row in range(rows):
@@ -536,17 +557,67 @@ class Pair:
         side = "p" if left else "n"
         x_bottom, x_top = snap(sign * (self.extent + 2.5)), snap(sign * (self.extent + 1.0))
         for channel in CB_TIES["cbb"]:
-            y = self.track(channel, "cbb_" + side)
+            y = self.track(channel, side_net("cbb", side))
             via(self.top, x_bottom, y, 1, 4)
             rect(self.top, M5, x_bottom - sign * 0.25, y - 0.4, sign * inner, y + 0.4)
-            self.stacks.append(("cbb_" + side, channel, x_bottom))
+            self.stacks.append((side_net("cbb", side), channel, x_bottom))
         for channel in CB_TIES["cbt"]:
-            y = self.track(channel, "cbt_" + side)
+            y = self.track(channel, side_net("cbt", side))
             via(self.top, x_top, y, 1, 5)
             rect(self.top, M5, x_top - 0.5, y - 0.5, x_top + 0.5, y + 0.5)
             rect(self.top, TM1, x_top - sign * 0.7, y - 0.82, sign * (inner + 0.7), y + 0.82)
-            self.stacks.append(("cbt_" + side, channel, x_top))
+            self.stacks.append((side_net("cbt", side), channel, x_top))
         return far
+
+    # supply straps
+
+    def straps(self):
+        """vdd on Metal4 over the top-plate PMOS sources, vss on Metal4 over the tie ring."""
+        row = [spec["name"] for spec in ROWS].index("top-plate p")
+        x0, x1, y = self.spans[row, "vdd"]
+        bars = [bar for bar in self.bars if bar[:2] == ("vdd", row)]
+        x0, x1 = min(x0, *(bar[2] for bar in bars)), max(x1, *(bar[3] for bar in bars))
+        top = max(bar[4] for bar in bars) + 0.15
+
+        # Metal2 and Metal3 band from the channel's vdd track up over the source bars
+        for layer in (M2, M3):
+            rect(self.top, layer, x0, y - WIRE / 2, x1, top)
+
+        # Via1 along every source bar, clear of the cut under its own pin
+        for _, _, a, b, bar_y in bars:
+            pins = [pin[1] for pin in self.pins if pin[0] == "vdd" and pin[3] == row and pin[2] == bar_y]
+            count = int((b - a - 0.29) / 0.41) + 1
+            for step in range(count):
+                x = snap((a + b) / 2 + (step - (count - 1) / 2) * 0.41)
+                if all(abs(x - pin) >= 0.41 for pin in pins):
+                    rect(self.top, CUTS[0], x - 0.095, bar_y - 0.095, x + 0.095, bar_y + 0.095)
+
+        # Via2 and Via3 in two rows over the band, clear of the stubs' cuts
+        stubs = [x for _, x, y0, y1 in self.verticals[M3] if y0 <= y <= y1]
+        for row_y in (y, y + 0.45):
+            for step in range(int((x1 - 0.2) / 0.41) + 1):
+                for x in (snap(0.205 + step * 0.41), snap(-0.205 - step * 0.41)):
+                    if x0 + 0.2 <= x <= x1 - 0.2 and all(abs(x - stub) >= 0.45 for stub in stubs):
+                        for cut in CUTS[1:3]:
+                            rect(self.top, cut, x - 0.095, row_y - 0.095, x + 0.095, row_y + 0.095)
+
+        # Metal4 strap over the band, ending short of the CB stacks
+        edge = self.extent
+        rect(self.top, M4, -edge, y - WIRE / 2, edge, y - WIRE / 2 + VDD_STRAP)
+        for x in (-edge + 0.3, edge - 0.3):
+            label(self.top, "vdd", 3, x, y + VDD_STRAP / 2)
+
+        # vss: Metal4 over the ring, down to its Metal2 tracks wherever Metal3 is free
+        y0, y1, ring = self.ys[0][0], self.ys[-1][0], self.ring_x
+        rect(self.top, M4, -ring - 0.8, y0 - 1.1, ring + 0.8, y0 + 0.5)
+        rect(self.top, M4, -ring - 0.8, y1 - 0.5, ring + 0.8, y1 + 1.1)
+        for x in (-ring, ring):
+            rect(self.top, M4, x - 0.8, y0 - 1.1, x + 0.8, y1 + 1.1)
+            label(self.top, "vss", 3, x, y0 - 0.3)
+        for y in (y0, y1):
+            for x in [sign * (step + 0.5) for step in range(int(ring - 1)) for sign in (1, -1)]:
+                if not any(abs(x - ox) < 0.6 and oy0 < y + 0.5 and y - 0.5 < oy1 for _, ox, oy0, oy1 in self.verticals[M3]):
+                    via(self.top, x, y, 1, 3)
 
     # substrate tie ring
 
@@ -592,13 +663,29 @@ class Pair:
             self.channel(index)
         for jumper in self.jumpers:
             self.jumper(*jumper)
+        self.straps()
 
         # ports, each labelled at the outer end of its track
-        for net in ["vdd", "inp", "inn", "botp", "botn", "topp", "topn", "pre", "pre_b", "trk", "trk_b", "hld_b", "smp", "rst"]:
+        for net in ["inp", "inn", "botp", "botn", "topp", "topn", "cbtp", "cbtn", "pre", "pre_b", "trk", "trk_b", "hld_b", "smp", "rst"]:
             x0, x1, y = self.ends[net]
             label(self.top, net, 1, x1 - 0.15 if net.endswith("n") and net[:-1] in PORTS.values() else x0 + 0.15, y)
-        label(self.top, "vss", 0, 0, self.ys[0][0])
         return self.top
+
+    def junctions(self):
+        """Area (um2) and perimeter (um) of each merged n-well on a CB top, by net."""
+        region = kdb.Region()
+        for polygon in self.top.get_polygons(layer=NWELL[0], datatype=NWELL[1]):
+            region.insert(kdb.Polygon([kdb.Point(round(x * 1000), round(y * 1000)) for x, y in polygon.points]))
+        found = []
+        for polygon in region.merged().each():
+            nets = {net for net, (x0, y0, x1, y1) in self.wells
+                    if polygon.inside(kdb.Point(round((x0 + x1) * 500), round((y0 + y1) * 500)))}
+            if len(nets) != 1:
+                raise SystemExit(f"an n-well at {polygon.bbox()} holds the wells of {sorted(nets) or 'no net'}")
+            net = nets.pop()
+            if net.startswith(PORTS["cbt"]):
+                found.append((net, polygon.area() * 1e-6, polygon.perimeter() * 1e-3))
+        return sorted(found, reverse=True)
 
     def height(self, entry):
         if entry[0] == "well":
@@ -611,9 +698,27 @@ class Pair:
         return width / fingers
 
 
+def write_wells(path, junctions):
+    """The n-well junctions on the CB tops as the kit's ddnwpsub, whose w and l give the drawn area and perimeter."""
+    lines = ["* sarp_pair_wells: generated by layout/sarp_pair.py (make layout), do not edit",
+             "* Junctions to the substrate of sarp_pair's n-wells on CB's top, which the extraction leaves out",
+             ".subckt sarp_pair_wells cbtp cbtn vss"]
+    for index, (net, area, perimeter) in enumerate(junctions):
+        half = perimeter / 4
+        if half * half >= area:
+            width, length = half + math.sqrt(half * half - area), half - math.sqrt(half * half - area)
+        else:
+            lines.append("* no rectangle has this area and perimeter: w = l keeps the area, the perimeter is the nearest")
+            width = length = math.sqrt(area)
+        lines.append(f"xwell{index} {net} vss ddnwpsub w={width:.4f}u l={length:.4f}u ; {area:.3f} um2, {perimeter:.3f} um")
+    lines.append(".ends sarp_pair_wells")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--output", default="build/gds/sarp_pair.gds")
+    parser.add_argument("--wells", default=str(Path(__file__).resolve().parent.parent / "spice/sarp_pair_wells.spice"))
     args = parser.parse_args()
     moves = {}
     for _ in range(3):
@@ -628,6 +733,7 @@ def main():
     library.add(top, *top.dependencies(True))
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(args.output)
+    write_wells(args.wells, pair.junctions())
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"{args.output}: {x1 - x0:.1f} um x {y1 - y0:.1f} um")
 

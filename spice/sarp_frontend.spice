@@ -1,10 +1,15 @@
 * sarp_frontend: both sampling sides with their phase generator
+.include sarp_pair_wells.spice
+
 .subckt sarp_frontend vdd vss inp inn clk topp topn botp botn hold
 
 xphase vdd vss clk pre pre_b trk trk_b smp rst hld hld_b hold sarp_phasegen
 
 * both sides' switches, drawn as one common-centroid pair
-xpair vdd vss inp inn botp botn topp topn pre pre_b trk trk_b hld_b smp rst sarp_pair
+xpair vdd vss inp inn botp botn topp topn pre pre_b trk trk_b hld_b smp rst cbtp cbtn sarp_pair
+* The extraction has no junction of an n-well to the substrate, so those of
+* the wells on CB's top are added here from the drawn shapes.
+xwells cbtp cbtn vss sarp_pair_wells
 
 * sampling arrays
 xcsp topp botp sarp_caparray

@@ -187,12 +187,13 @@ estimated wire loads outside the pair.
 
 | Block | Ports | Contents |
 |---|---|---|
-| sarp_bootstrap | vdd vss vin vout pre pre_b trk trk_b hld_b | main switch, CB (10 cap_cmim units), precharge pair, transmission gates, guard path, lift-node pull-ups, protected pull-downs, release gate |
+| sarp_bootstrap | vdd vss vin vout pre pre_b trk trk_b hld_b cbt | main switch, CB (18 cap_cmim units), precharge pair, transmission gates, guard path, lift-node pull-ups, protected pull-downs, release gate |
 | sarp_bpswitch | vdd vss top smp rst | weak PMOS (16 um, behind a 500 ohm rppd) and strong PMOS (60 um) from the top plate to VDD, each with a three-inverter driver |
 | sarp_phasegen | vdd vss clk pre pre_b trk trk_b smp rst hld hld_b hold | clock buffer, cross-coupled NOR pair, delay chains, output drivers |
 | sarp_caparray | top bot | 1 pF as 16 cap_cmim units of 6.4 um square; top is the MIM top plate |
-| sarp_pair | vdd vss inp inn botp botn topp topn pre pre_b trk trk_b hld_b smp rst | both sarp_bootstrap (xbsp, xbsn) and both sarp_bpswitch (xrsp, xrsn), drawn as a common-centroid mirror pair |
-| sarp_frontend | vdd vss inp inn clk topp topn botp botn hold | the pair, both arrays, the phase generator, wire loads outside the pair |
+| sarp_pair | vdd vss inp inn botp botn topp topn pre pre_b trk trk_b hld_b smp rst cbtp cbtn | both sarp_bootstrap (xbsp, xbsn) and both sarp_bpswitch (xrsp, xrsn), drawn as a common-centroid mirror pair |
+| sarp_pair_wells | cbtp cbtn vss | the junctions of the pair's n-wells on CB's top, written by `layout/sarp_pair.py` |
+| sarp_frontend | vdd vss inp inn clk topp topn botp botn hold | the pair with its well junctions, both arrays, the phase generator, wire loads outside the pair |
 
 | Top port | Direction | Use |
 |---|---|---|
