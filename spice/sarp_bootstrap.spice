@@ -42,7 +42,7 @@ xprot gate guard pmid cbt sg13_hv_pmos w=16u l=0.4u ng=8     ; gate to 0.95 VDD 
 * still holds VDD plus part of the input.
 xlift gate lift cbt cbt sg13_hv_pmos w=8u l=0.4u ng=4      ; lifts the gate in about 1 ns at slow_cold
 xguard guard lift gate cbt sg13_lv_pmos w=2u l=0.13u        ; guard follows the gate within 0.1 V
-xrech vdd gate cbt cbt sg13_hv_pmos w=8u l=0.4u ng=4       ; recharges CB in 2 ns of hold
+xrech vdd gate cbt cbt sg13_hv_pmos w=24u l=0.4u ng=12     ; CB back to VDD within the hold at slow, 0.3 V of overdrive
 * The guard starts at VDD-VT with trk, so that the lift never sees the
 * precharge PMOS with its gate at VSS and its source above VDD.
 xgpre vdd trk guard vss sg13_hv_nmos w=1u l=0.45u          ; only lifts the small guard node
@@ -60,19 +60,19 @@ xtglt cbb trk lift vss sg13_lv_nmos w=0.3u l=0.13u
 
 * lift release
 xliftp lift pre_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u      ; holds lift through precharge
-xlifth lift rel_b vdd vdd sg13_lv_pmos w=2u l=0.13u        ; lift to VDD in 60 ps once the guard is down
+xlifth lift rel_b vdd vdd sg13_lv_pmos w=1u l=0.13u        ; small, its gate kicks lift above VDD when rel falls
 
 * protected pull-downs
 * The gate's pull-down waits for the lift: xgdlf conducts only once the lift
 * node is high, when xlift no longer joins CB's top to the gate, so the gate
 * never drags CB's bottom below VSS.
 xgdhv gate vdd gdmid vss sg13_hv_nmos w=16u l=0.45u ng=8   ; sees VDD+Vin, hv cascode of the pull-down
-xgdlv gdmid rel gdlow vss sg13_lv_nmos w=12u l=0.13u ng=6
+xgdlv gdmid rel gdlow vss sg13_lv_nmos w=8u l=0.13u ng=4   ; its fall with rel kicks the gate below VSS
 xgdlf gdlow lift vss vss sg13_lv_nmos w=4u l=0.13u ng=2    ; small, its gate loads the lift node
 xgrhv guard vdd gmid vss sg13_hv_nmos w=4u l=0.45u ng=2    ; guard down ahead of CB's bottom
 xgrp gmid pre vss vss sg13_lv_nmos w=0.5u l=0.13u          ; guard at VSS in precharge
 xgrh gmid rel vss vss sg13_lv_nmos w=2u l=0.13u
-xcbd cbb pre vss vss sg13_lv_nmos w=0.5u l=0.13u           ; CB's bottom at VSS in precharge
+xcbd cbb pre vss vss sg13_lv_nmos w=2u l=0.13u             ; CB's bottom at VSS while the precharge lifts cbt through the well
 xcbr cbb rel vss vss sg13_lv_nmos w=1u l=0.13u             ; CB's bottom down in hold, under the gate's fall
 
 * release
