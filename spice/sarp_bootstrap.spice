@@ -50,9 +50,12 @@ xgpre vdd trk guard vss sg13_hv_nmos w=1u l=0.45u          ; only lifts the smal
 * input transmission gates
 * The input gate is long on purpose: it sets the lift's slew, and its lag
 * at the full-scale slew is only 15 mV.
-xtgbn vin guard cbb vss sg13_lv_nmos w=0.5u l=0.8u
-xtgbp vin trk_b cbb vdd sg13_lv_pmos w=0.5u l=0.8u
-xtgln cbb guard lift vss sg13_lv_nmos w=0.5u l=0.13u       ; off once the guard falls in hold
+xtgbn vin guard cbb vss sg13_lv_nmos w=0.5u l=0.4u
+xtgbp vin trk_b cbb vdd sg13_lv_pmos w=0.5u l=0.4u
+* xtgc cuts the lift from CB's bottom at the start of hold, before the guard
+* is down, so that xlifth raises the lift at once.
+xtgln tlm guard lift vss sg13_lv_nmos w=0.5u l=0.13u
+xtgc cbb hld_b tlm vss sg13_lv_nmos w=0.5u l=0.13u
 xtglp cbb trk_b lift vdd sg13_lv_pmos w=0.5u l=0.13u       ; small, its edge kicks lift below VSS
 * The lift node must fall at once at low inputs, where xtglp stops near |VT|
 * and the guard is not up yet; xtglt does that whatever the thresholds are.
@@ -60,7 +63,7 @@ xtglt cbb trk lift vss sg13_lv_nmos w=0.3u l=0.13u
 
 * lift release
 xliftp lift pre_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u      ; holds lift through precharge
-xlifth lift rel_b vdd vdd sg13_lv_pmos w=1u l=0.13u        ; small, its gate kicks lift above VDD when rel falls
+xlifth lift hld_b vdd vdd sg13_lv_pmos w=1u l=0.13u        ; small, its gate kicks lift above VDD when rel falls
 
 * protected pull-downs
 * The gate's pull-down waits for the lift: xgdlf conducts only once the lift
@@ -73,11 +76,9 @@ xgrhv guard vdd gmid vss sg13_hv_nmos w=4u l=0.45u ng=2    ; guard down ahead of
 xgrp gmid pre vss vss sg13_lv_nmos w=0.5u l=0.13u          ; guard at VSS in precharge
 xgrh gmid rel vss vss sg13_lv_nmos w=2u l=0.13u
 xcbd cbb pre vss vss sg13_lv_nmos w=2u l=0.13u             ; CB's bottom at VSS while the precharge lifts cbt through the well
-xcbr cbb rel vss vss sg13_lv_nmos w=1u l=0.13u             ; CB's bottom down in hold, under the gate's fall
+xcbr cbb rel vss vss sg13_lv_nmos w=2u l=0.13u             ; CB's bottom down in hold, under the gate's fall
 
 * release
 xreln rel hld_b vss vss sg13_lv_nmos w=1u l=0.13u
 xrelp rel hld_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2     ; rel up through 40 fF in 60 ps
-xrelbn rel_b rel vss vss sg13_lv_nmos w=0.5u l=0.13u
-xrelbp rel_b rel vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends sarp_bootstrap
