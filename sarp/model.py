@@ -202,8 +202,10 @@ def fit_gate(positive, negative):
     Each sample's CB bottom-plate lag is followed through its track phase.
     Below a tenth of the input and well above the ramp's own lag it is a
     clean exponential, whose log gives tau and, traced back to the full
-    input, the start t_gate. Early in track the lag falls more slowly, but
-    what the sample sees is the late part. The gate's VGS against the lag
+    input, the start t_gate. Early in track the lag falls more slowly, and at
+    low inputs the kick at the start of track can take it through that band
+    and back, but what the sample sees is the late part, so only the trace
+    after its last visit above the band is fitted. The gate's VGS against the lag
     gives eta, the share of the lag that reaches the gate.
 
     A ramp is followed with less lag than tau times its slope, because the
@@ -220,7 +222,11 @@ def fit_gate(positive, negative):
             continue
         upper = SETTLING_SPAN[0] * record.vin
         lower = max(SETTLING_SPAN[1] * record.vin, LEAST_LAG, 5.0 * abs(record.lag))
-        clean = (record.track_lag < upper) & (record.track_lag > lower)
+        # Only the part after the lag last stood above the band: the kick at the
+        # start of track can carry a low input's lag through the band and back
+        above = np.flatnonzero(record.track_lag >= upper)
+        late = record.since_track > (record.since_track[above[-1]] if above.size else -np.inf)
+        clean = late & (record.track_lag < upper) & (record.track_lag > lower)
         if clean.sum() < 4:
             continue
         intercept, slope = np.polynomial.polynomial.polyfit(
@@ -240,8 +246,10 @@ def fit_gate(positive, negative):
 
     lags, drops = np.concatenate(lags), np.concatenate(drops)
     eta = float(np.sum(drops * lags) / np.sum(lags ** 2))
-    if not 0.3 < eta <= 1.05:
-        raise MeasurementError(f"eta {eta:.4g} lies outside 0.3 to 1.05")
+    # Above 1 the gate also lags CB's top through the lift device, by more
+    # the faster CB's bottom still moves
+    if not 0.3 < eta <= 1.5:
+        raise MeasurementError(f"eta {eta:.4g} lies outside 0.3 to 1.5")
     # tau_ramp, at the inputs of the first side
     other = sorted(negative, key=lambda record: record.vin)
     other_vin = column(other, "vin")

@@ -35,8 +35,8 @@ xwp3 drvw sw2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 * below VSS.
 xsn1 ss1 rst vss vss sg13_lv_nmos w=0.5u l=0.13u
 xsp1 ss1 rst vdd vdd sg13_lv_pmos w=1u l=0.13u
-xsn2 ss2 ss1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xsp2 ss2 ss1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xsn2 ss2 ss1 vss vss sg13_lv_nmos w=1.5u l=0.13u          ; loads ss1, which rst's edge kicks past the rails
+xsp2 ss2 ss1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
 xsn3 drvs ss2 vss vss sg13_lv_nmos w=1u l=0.13u
 xsp3 drvs ss2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 
 import numpy as np
@@ -104,6 +105,31 @@ def test_fit_gate_recovers_tau_start_eta_and_ramp_lag():
     assert model.polyval(gate["t_gate"], 0.6) == pytest.approx(0.4e-9, abs=0.1e-9)
     assert model.polyval(gate["tau_ramp"], 0.6) == pytest.approx(0.5e-9, rel=0.05)
     assert model.polyval(gate["vgs_final"], 0.6) == pytest.approx(1.0 - 0.06, abs=2e-3)
+
+
+def test_fit_gate_takes_a_gate_that_lags_more_than_cb_bottom():
+    positive, negative = records_of(synthetic_ramp(eta=1.2))
+    assert model.fit_gate(positive, negative)["eta"] == pytest.approx(1.2, abs=0.01)
+    positive, negative = records_of(synthetic_ramp(eta=1.6))
+    with pytest.raises(MeasurementError, match="eta"):
+        model.fit_gate(positive, negative)
+
+
+def test_fit_gate_skips_the_start_of_track_kick():
+    # Low inputs' lag dips below the fitted band early in track and comes back above it, as the
+    # kick of the lift node does; only the decay after it is fitted
+    positive, negative = records_of(synthetic_ramp(tau=0.7e-9, start=0.4e-9, eta=0.9, tau_ramp=0.5e-9))
+    kicked = []
+    for record in positive + negative:
+        if 0.15 < record.vin < 0.35:
+            early = record.since_track < 0.35e-9
+            lag = record.track_lag.copy()
+            lag[early] = np.where(record.since_track[early] < 0.2e-9, 0.05 * record.vin, 0.3 * record.vin)
+            record = dataclasses.replace(record, track_lag=lag)
+        kicked.append(record)
+    gate = model.fit_gate(kicked[:len(positive)], kicked[len(positive):])
+    assert model.polyval(gate["tau"], 0.25) == pytest.approx(0.7e-9, rel=0.05)
+    assert model.polyval(gate["t_gate"], 0.25) == pytest.approx(0.4e-9, abs=0.1e-9)
 
 
 def test_fit_switch_recovers_a_triode_switch():

@@ -414,23 +414,20 @@ def test_project_schematic_names_magic_fingers():
     assert len(schematic) == 3
     assert schematic_names(schematic, schematic, "sarp_pair", title=False) == {"sarp_pair": {}}
 
-    ports = "vdd vss inp inn botp botn topp topn pre pre_b trk trk_b hld_b smp rst"
+    ports = "vdd vss inp inn botp botn topp topn pre pre_b trk trk_b hld_b smp rst cbtp cbtn"
     size = "ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.4u pre_layout=0"
+    # xprot's eight fingers, every other one facing away from the schematic
+    fingers = [f"X{number} xbsp_pmid xbsp_guard xbsp_gate cbtp sg13_hv_pmos {size}" if number % 2 else
+               f"X{number} xbsp_gate xbsp_guard xbsp_pmid cbtp sg13_hv_pmos {size}" for number in range(8)]
     extracted = "\n".join([
         "* sarp_pair, extracted by Magic",
         f".subckt sarp_pair {ports}",
-        f"X6 xbsp_pmid xbsp_guard xbsp_gate xbsp_gate sg13_hv_pmos {size}",
-        f"X72 xbsp_gate xbsp_guard xbsp_pmid xbsp_gate sg13_hv_pmos {size}",
-        f"X141 xbsp_pmid xbsp_guard xbsp_gate xbsp_gate sg13_hv_pmos {size}",
-        f"X182 xbsp_gate xbsp_guard xbsp_pmid xbsp_gate sg13_hv_pmos {size}",
+        *fingers,
         f"X17 xbsp_pmid pre_b vdd vdd sg13_hv_pmos {size}",
         ".ends sarp_pair",
     ])
     assert schematic_names(extracted, schematic, "sarp_pair")["sarp_pair"] == {
-        "x6": ("xbsp.xprot", True),
-        "x72": ("xbsp.xprot", False),
-        "x141": ("xbsp.xprot", True),
-        "x182": ("xbsp.xprot", False),
+        **{f"x{number}": ("xbsp.xprot", number % 2 == 1) for number in range(8)},
         "x17": ("x17 (no schematic match)", False),
     }
 

@@ -11,3 +11,7 @@ stand any level the node reaches. They were first drawn at 4 um, which left
 the gate at 0.88 V after precharge with the input at VSS, so the lift started
 late and CB's bottom was kicked below VSS. At 8 um the gate reaches VDD within
 the precharge.
+
+Since the release was redesigned and both devices moved into the n-well on
+CB's top, ``pmid`` no longer goes below VSS and ``xpre`` is a thin-oxide
+8 um device again (note "Precharge device's well below its source").
