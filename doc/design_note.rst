@@ -20,7 +20,7 @@ In **precharge** (``pre`` high) the main gate is pulled to VDD through the
 series pair ``xpre`` and ``xprot``. CB holds VDD from the last hold, the lift
 node is held at VDD so that ``xlift`` isolates CB's top from the gate, and the
 guard node is held at VSS, which turns ``xprot`` on and keeps the NMOS halves of
-the input transmission gates off.
+the input transmission gates off. ``xcbd`` holds CB's bottom at VSS.
 
 In **track** (``trk`` high) the input reaches CB's bottom through the input
 transmission gate (``xtgbn``, ``xtgbp``), and CB lifts the gate to VDD+Vin
@@ -28,17 +28,21 @@ through ``xlift``. The guard node follows the gate through ``xguard``, so the
 precharge device ``xprot`` and the recharge device ``xrech`` both sit at zero
 VGS and nothing conducts backwards near Vin = VDD. The NMOS halves are driven
 from the guard node, so their VGS is VDD at every input and there is no dead
-band near mid-rail. The small gate ``xtgln``/``xtglp`` ties the lift node to
-CB's bottom, which gives ``xlift`` and ``xguard`` a VGS of -VDD.
+band near mid-rail. The small gates ``xtgln`` (behind ``xtgc``), ``xtglp`` and
+``xtglt`` tie the lift node to CB's bottom, which gives ``xlift`` and
+``xguard`` a VGS of -VDD.
 
-In **hold** CB's bottom is pulled to VSS by ``xcbd``. The gate, the guard and
-CB's top ride down with it through ``xlift`` and ``xguard``, and only when CB's
-bottom is below about 0.35 V does the release gate (``rel``) pull the gate and
-the guard to VSS through thick-oxide protection devices. ``xrech`` then
-recharges CB to VDD. This ordering is what keeps every thin-oxide device of the
-lift path within VDD+0.1 V. An earlier version pulled CB's bottom down at once
-and put 1.65 V on the input gate (the note "Input gate overstressed at hold
-entry").
+In **hold** the lift is released before anything else moves. As ``hld_b``
+falls, ``xtgc`` cuts the lift node from CB's bottom and ``xlifth`` pulls it to
+VDD, which turns ``xlift`` off. One inverter later ``rel`` rises and pulls the
+guard down, and the gate's pull-down starts too, but it conducts only through
+``xgdlf``, whose gate is the lift node. The gate therefore falls only once
+``xlift`` no longer joins it to CB's top, and it cannot drag CB's bottom
+below VSS (the note "CB's bottom dragged below VSS at release, pair
+extracted" has the history). ``xcbr`` pulls CB's bottom to VSS at the same
+time, and ``xrech`` recharges CB to VDD once the gate is low. For a short
+while the gate is at VSS while CB's top still holds VDD plus part of the
+input, so ``xlift`` and ``xrech`` are thick-oxide devices.
 
 .. list-table:: Devices of sarp_bootstrap
    :header-rows: 1
@@ -53,20 +57,20 @@ entry").
      - lv NMOS
      - 24/0.13
      - main switch
-   * - xcb0 to xcb9
+   * - xcb0 to xcb17
      - CB
      - cap_cmim
-     - 10 x 6.4 x 6.4
-     - bootstrap capacitor, 625 fF
+     - 18 x 6.4 x 6.4
+     - bootstrap capacitor, 1125 fF
    * - xpre, xprot
      - M8, M7
-     - hv PMOS
-     - 8/0.4 each
+     - lv PMOS, hv PMOS
+     - 8/0.13, 16/0.4
      - precharge pair
    * - xlift
      - M2
-     - lv PMOS
-     - 4/0.13
+     - hv PMOS
+     - 8/0.4
      - lifts the gate from CB's top
    * - xguard
      - M3
@@ -75,44 +79,54 @@ entry").
      - ties the guard node to the gate in track
    * - xrech
      - M5
-     - lv PMOS
-     - 4/0.13
+     - hv PMOS
+     - 24/0.4
      - recharges CB's top, gate on the main gate
    * - xtgbn, xtgbp
      - TG1
      - lv
-     - 0.5/0.8
+     - 0.5/0.4
      - input to CB's bottom
-   * - xtgln, xtglp
+   * - xtgln, xtglp, xtglt
      - TG2
      - lv
-     - 0.5/0.13
+     - 0.5, 0.5, 0.3/0.13
      - CB's bottom to the lift node
-   * - xgdhv, xgdlv
+   * - xtgc
+     - none
+     - lv NMOS
+     - 0.5/0.13
+     - cuts xtgln from CB's bottom in hold
+   * - xgdhv, xgdlv, xgdlf
      - M11, M12
-     - hv, lv NMOS
-     - 16/0.45, 8/0.13
-     - protected gate pull-down
+     - hv, lv, lv NMOS
+     - 16/0.45, 8/0.13, 4/0.13
+     - protected gate pull-down, waiting for the lift
    * - xgrhv, xgrp, xgrh
      - M9, M10
      - hv, lv NMOS
-     - 1/0.45, 0.5/0.13
+     - 4/0.45, 0.5/0.13, 2/0.13
      - protected guard pull-down
    * - xgpre
      - none
      - hv NMOS
-     - 0.5/0.45
+     - 1/0.45
      - starts the guard at VDD-VT with trk
-   * - xcbd
+   * - xcbd, xcbr
      - M4
      - lv NMOS
-     - 1/0.13
-     - pulls CB's bottom down from the end of track
+     - 2/0.13, 2/0.13
+     - hold CB's bottom at VSS in precharge and pull it down in hold
    * - xliftp, xlifth
      - none
      - lv PMOS
      - 0.5, 1/0.13
      - hold the lift node at VDD in precharge and hold
+   * - xreln, xrelp
+     - none
+     - lv
+     - 1, 3/0.13
+     - ``rel``, the inverse of ``hld_b``
 
 Thresholds and sizing against the paper
 ---------------------------------------
@@ -170,26 +184,38 @@ Three consequences shaped the sizes.
 Source-tied bulks
 -----------------
 
-Every PMOS whose terminals go above VDD sits in an n-well tied to its own
-source, so that no drain junction is forward biased in track. The wells are:
+Every PMOS whose terminals go above VDD sits in one n-well on CB's top
+(``cbt``): ``xpre``, ``xprot``, ``xlift``, ``xguard`` and ``xrech``. CB's top is
+the highest node of the switch in every phase. It holds VDD through hold and
+precharge, when the gate and ``pmid`` are at or below VDD, and in track it
+drives the gate through ``xlift``. A well on the gate itself, as ``xprot`` and
+``xguard`` first had, sat 0.8 V below ``pmid`` at the start of every precharge,
+which forward biases ``xprot``'s source (the note "Precharge device's well
+below its source").
 
-* CB's top: ``xlift`` and ``xrech`` share one n-well on ``cbt``.
-* The main gate: ``xguard`` has a thin-oxide n-well on ``gate``, and ``xprot``
-  a thick-oxide one on the same net.
-
-The junction from each well to the p-substrate is reverse biased by VDD+Vin, at
-most 2.64 V, which the well diode stands. The wells add a few fF to the gate
-and to CB's top, which is part of the fixed capacitance in the charge balance
-below and comes in with the extracted pair (see Layout). The PMOS of the
-input transmission gates and the lift-node pull-ups never see more than VDD and
+The junction from the well to the p-substrate is reverse biased by up to
+VDD+Vin, at most 2.64 V, which the well diode stands. It adds about 29 fF to
+CB's top, which counts in the charge balance below. Magic's extraction rules
+for this kit carry no n-well capacitance, so the layout script writes the
+drawn area and perimeter of each well on ``cbt`` as the kit's ``ddnwpsub``
+junction into ``spice/sarp_pair_wells.spice``, and ``sarp_frontend`` hangs it
+on the pair's ports ``cbtp`` and ``cbtn``. Every netlist that the sign-off
+simulates, schematic or extracted, carries it. The PMOS of the input
+transmission gates and the lift-node pull-ups never see more than VDD and
 share the VDD well. The NMOS bulks, the main switch's included, stay at VSS.
+
+While the supply ramps up, the well on CB's top lags VDD by 0.4 to 0.76 V,
+because the p+ drain of ``xrech`` on VDD charges CB before the thick-oxide
+``xrech`` conducts. The note "Well on CB's top behind VDD during the supply
+ramp" shows why no design of this kind avoids it, and the row
+``junction_forward`` stays open for it.
 
 Thick-oxide devices
 -------------------
 
 A device stays thin-oxide (``sg13_lv``) only where its VGS, VGD and VDS stay
-below VDD+0.1 V in every phase and edge, power-up included. Five devices moved
-to ``sg13_hv``:
+below VDD+0.1 V in every phase and edge, power-up included. Six devices are
+``sg13_hv``:
 
 .. list-table::
    :header-rows: 1
@@ -203,19 +229,24 @@ to ``sg13_hv``:
    * - xgpre
      - its source is the guard node, at up to VDD+Vin while its gate is at VSS
        after trk falls
-   * - xpre, xprot
-     - the node between them floats between precharges and is kicked about
-       0.2 V past VSS by the gate's fall and past VDD by the lift, which puts
-       1.4 V on a thin-oxide xpre
+   * - xprot
+     - ``pmid`` floats in track and in hold while the gate swings between VSS
+       and VDD+Vin
+   * - xlift, xrech
+     - at the release the gate is pulled to VSS while CB's top still holds
+       VDD plus part of the input, which puts up to VDD+Vin across them
+
+``xpre`` went back to thin oxide: with its well on CB's top and no drag at the
+release, ``pmid`` stays within about 0.5 V of VDD. ``xguard`` stays thin
+because the guard and the gate fall together; as a thick-oxide device it could
+not follow the gate early in track at slow_cold (the note "Thick-oxide guard
+device too slow at slow_cold").
 
 The table below gives each device's largest VGS / VGD / VDS in each phase,
 from the stress bench at typical. Columns are the phases by the state of
 ``pre``, ``trk`` and ``hld``. "edges" holds the instants when none of them is
 high, and "power-up" the supply ramp. The table comes from a run of the whole
-front end with the pair's schematic. Its worst lv figure, ``xtgbp``'s VGS of
-1.32 V in the hold column, 24 mV past the rating, is the release drag of CB's
-bottom that the section Layout describes; with the pair extracted it reaches
-124 mV at fast.
+front end with the pair's schematic.
 
 .. include:: stress_typical.rst
 
@@ -238,7 +269,9 @@ Junction bias and device names
 ------------------------------
 
 The stress bench also reports ``junction_forward_mv``, the largest forward bias
-of any source or drain junction over the whole record. The floating wells of the
+of any source or drain junction over the whole record, and
+``junction_operating_mv``, the same from the end of the supply ramp on (210 ns).
+Both are held to 300 mV. The floating wells of the
 bootstrapped nodes make this worth watching, since a kick that takes a p+ region
 above its n-well injects into the substrate. Every junction is read with the
 anode first:
@@ -255,9 +288,9 @@ anode first:
    * - ddnwpsub
      - substrate - NWell
 
-The figure is negative when no junction is ever forward biased. The line
-``junction worst:`` below it names the device, the terminal (``s``, ``d`` or
-``well``), the bias and its time.
+The figure is negative when no junction is ever forward biased. The lines
+``junction worst:`` and ``operating junction worst:`` below them name the
+device, the terminal (``s``, ``d`` or ``well``), the bias and its time.
 
 With the pair extracted, Magic gives every finger its own device (``x18``), so
 the post renames them after ``spice/sarp_pair.spice``. The fingers with the
@@ -321,9 +354,19 @@ input at VDD and reads VGS at the third sampling edge for several unit counts.
 
 Fitting the balance to the typical column gives Cfix + Cov + Cch = 75 fF and
 Cch·VT = 15.5 fC. CB = 500 fF would give 0.89 VDD at typical but only 0.878 VDD
-at fast, where the cap corner takes 10 % off CB, so we use ten units, which keep
-0.90 VDD at fast and leave room for the 15 mV of gate droop over the track
-window. By the same fit a CB of one unit would give about 0.55 VDD.
+at fast, where the cap corner takes 10 % off CB, so the first bootstrap used ten
+units, which kept 0.90 VDD at fast and left room for the 15 mV of gate droop
+over the track window. By the same fit a CB of one unit would give about 0.55
+VDD.
+
+The table and the fit belong to the first bootstrap. The present one carries
+more fixed capacitance on the gate and CB's top: the thick-oxide ``xlift``,
+``xrech`` and the wider ``xprot``, and the junction of the well on CB's top
+(about 29 fF). On the release bench with estimated wiring, ten units gave
+0.825 VDD at fast_hot and fourteen 0.858 VDD, so CB is eighteen units
+(1125 fF). With the pair extracted and the well junctions hung on it,
+``pair_vgs`` reads 0.883 VDD at slow, its worst corner, and the vgs bench of
+the front end gives the figures in the README.
 
 Top-plate reset
 ---------------
@@ -457,7 +500,7 @@ sides, from the bottom up: the bootstrap NMOS, the bootstrap PMOS in their
 wells, the top-plate PMOS in one n-well on VDD, and the driver NMOS. The
 channels between the rows hold the wiring as Metal2 tracks, with Metal1 stubs up
 from the row below, Metal3 stubs down from the row above, and Metal3 columns
-where a net crosses a row. Each CB is a block of 2 by 5 units beyond the outer
+where a net crosses a row. Each CB is a block of 3 by 6 units beyond the outer
 end of the rows, with its top plate on TopMetal1 and its bottom plate on Metal5.
 A p+ tie ring on VSS surrounds the pair.
 
@@ -494,10 +537,13 @@ Within a channel no two nets that switch together lie side by side, and the
 nodes that float for a moment lie beside quiet ones. The lift node and the
 guard both float between ``pre`` falling and ``trk`` rising. With the lift's
 track beside ``trk`` and ``hld_b``, and the p side's guard beside ``pre``, the
-wiring kicked them 0.19 V apart at that instant, 103 mV past ``xguard``'s
-rating at slow_cold. The lift now lies between ``vdd`` and ``hld_b``, which is
-still at that instant, and each guard between its gate and its bottom plate
-(the note "Lift and guard kicked by the phase tracks, pair extracted").
+wiring of the first pair kicked them 0.19 V apart at that instant, 103 mV
+past ``xguard``'s rating at slow_cold (the note "Lift and guard kicked by the
+phase tracks, pair extracted"). Each gate lies between its guard and a quiet
+track: ``gate_p`` beside ``vdd`` and ``gate_n`` beside ``hld_b``. With
+``gate_n`` beside ``trk`` instead, the rise of ``trk`` kicked the n side's
+gate 50 mV higher than the p side's at the start of track, to 131 mV above
+VDD at fast with the input at VSS.
 
 The wells follow the source-tied bulks:
 
@@ -507,14 +553,35 @@ The wells follow the source-tied bulks:
    * - n-well on
      - Devices of each side
    * - vdd
-     - xpre, xrelp1, xrelp2, xrelbp, xlifth, xliftp, xtglp, xtgbp, and the whole
-       top-plate row (one well for both sides)
+     - xrelp, xlifth, xliftp, xtglp, xtgbp, and the whole top-plate row (one
+       well for both sides)
    * - cbt
-     - xlift, xrech
-   * - gate, thin oxide
-     - xguard
-   * - gate, thick oxide
-     - xprot
+     - xpre, xprot, xrech, xlift, xguard, with an n-well tie at each end of
+       the group for LU.a
+
+Magic's technology for the kit extracts no capacitance between an n-well and the
+substrate. The script therefore measures each merged n-well shape on a ``cbt``
+net and writes it as the kit's ``ddnwpsub`` junction into
+``spice/sarp_pair_wells.spice``, with w and l chosen so that w·l is the drawn
+area and 2(w+l) the drawn perimeter. Each side's well is 117.3 um2 with 78.9 um
+of edge, about 29 fF at 2 V by the junction's parameters. ``sarp_frontend`` and
+the pair's own bench hang these junctions on the ports ``cbtp`` and ``cbtn``.
+
+The supply reaches each strong top-plate switch, whose surge in precharge is
+several mA, through a Metal4 strap 4.5 um wide that runs over the top-plate
+row from one end of the rows to the other, with a vdd label at each end.
+Metal2 and Metal3 bands under it join the strap to every PMOS source bar of
+the row, through Via1 along each bar and two rows of Via2 and Via3. From the
+middle of ``xstrong``'s source bar (x = 11.8 to 27.2 um) to the nearer label
+(x = 55.4 um) the strap is 36 um long, 8.0 squares. With the nominal values
+of Magic's extraction rules for the kit (88 mohm a square on Metal2 to
+Metal4, 9 ohm a via), that is 0.70 ohm of strap and about 0.5 ohm of vias in
+parallel, so about 1.2 ohm to each strong switch, and 1.4 ohm from the inner
+end of its bar. With the rules' largest values (103 mohm a square, 20 ohm a
+via) it is about 1.9 ohm. The extraction is capacitance only, so these
+figures come from this hand count and not from a simulation. vss runs on
+Metal4 over the tie ring, joined to the ring's Metal2 tracks wherever Metal3
+is free, and is labelled at both bottom corners.
 
 Every NMOS sits in the bottom or the top row, next to the ring, and no part of
 an N+ area is farther than about 6 um from it, so the ring alone meets the
@@ -525,10 +592,6 @@ script, and the rows and tracks are placed from it. A new size or kind of device
 is therefore a one-line change there. The weak switch as a thick-oxide 30 um
 PMOS in eight fingers was drawn that way, and passed DRC and LVS, and so did
 the release devices at their present sizes.
-
-Note that Magic's technology for the kit extracts no capacitance between an
-n-well and the substrate. The wells on ``gate`` (31 um2) and ``cbt`` (27 um2)
-each add roughly 3 fF that neither the extracted pair nor the schematic carries.
 
 .. list-table:: Checks of the drawn pair, from signoff run signoff/sarp_pair.toml (SIGNOFF PASS)
    :header-rows: 1

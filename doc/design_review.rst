@@ -44,8 +44,9 @@ First review
      - CB sized without the main switch's own gate charge gives VGS of 0.80 to
        0.81 VDD at slow_cold with Vin = VDD.
      - serious
-     - CB is ten 62.5 fF units (625 fF), sized from the full charge balance at
-       Vin = VDD (design note, "Bootstrap capacitor").
+     - CB is sized from the full charge balance at Vin = VDD (design note,
+       "Bootstrap capacitor"): ten 62.5 fF units in the first bootstrap,
+       eighteen (1125 fF) since the release was redesigned.
      - ``vgs_track``; the planted fault ``fault_cb_one_unit``, caught by
        ``settling`` at slow, and its own test against the model
    * - 4
@@ -128,7 +129,7 @@ Second review
        main gate was still bootstrapped.
      - serious
      - hold follows hld through two delay stages, and the bootstrap pulls its
-       gate down only after CB's bottom is low. The CDAC stand-in has the
+       gate down as soon as its lift node is high. The CDAC stand-in has the
        100 ohm of a real driver.
      - ``hold_gap`` (at least 100 ps from both gates below 0.5 V to hold)
    * - A3
@@ -251,9 +252,9 @@ are kept here with the same columns.
        at the release, because the gate pull-down acts while xlift still
        joins CB's top to the gate.
      - serious
-     - Open: three attempts either kept the drag or cost the hold gap at
-       slow_cold. The row stays in the pending list with its figure.
-     - ``lv_stress`` (pending)
+     - Three attempts either kept the drag or cost the hold gap at
+       slow_cold. Finding 22 below took it up again and closed it.
+     - ``lv_stress``
    * - 21
      - Under the planted guard-gate fault CB's top has no DC path, and the vgs
        bench found no operating point at slow_cold, so the fault counted as an
@@ -262,3 +263,91 @@ are kept here with the same columns.
      - The vgs bench starts from a power-up (uic) and leaves out its first
        sample.
      - ``fault_guard_gate``
+
+Review of the drawn pair and the model
+--------------------------------------
+
+The front end with the pair extracted, the model and the datasheet were
+reviewed as netlists, layout script, benches and waveforms, and the bench
+decks were run again with one change each (other corners, other input
+frequencies, the n-well junctions added). Findings 22, 23, 26, 28 and 29 are
+repaired in the design that this document describes. Findings 24, 25 and 27
+concern the held charge, the model and the hold interface. They are not
+repaired yet, and the table names the rows planned to cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - At every corner CB's bottom was dragged below VSS at the release (to
+       -0.24 V at fast), because the gate's pull-down acted while xlift still
+       joined CB's top to the gate. xcbd's VGS reached 1.54 V against 1.42 V,
+       and five more devices saw about 1.5 V.
+     - serious
+     - A release of another kind. hld_b cuts the lift from CB's bottom and
+       raises it at once, and the gate's pull-down conducts only through a
+       device whose gate is the lift node. xlift and xrech are thick-oxide,
+       because the gate may now reach VSS while CB still holds part of the
+       input. A fourth attempt, thick oxide on every device of CB's bottom,
+       stood the drag but forward biased CB's bottom by 0.34 V.
+     - ``lv_stress`` and ``hold_gap`` at every corner and crossing
+   * - 23
+     - No netlist carried the n-wells that float on the main gate and CB's
+       top; with them added as the kit's junction, vgs at fast fell from
+       0.859 to 0.823 VDD.
+     - serious
+     - One n-well per side on CB's top. The layout script writes its drawn
+       area and perimeter as the kit's ``ddnwpsub`` junction, which
+       ``sarp_frontend`` and the pair's own bench hang on the pair's new ports
+       ``cbtp`` and ``cbtn``. CB is 18 units.
+     - ``vgs_track``, ``pair_vgs``
+   * - 24
+     - The held differential drifts by up to 2.2 mV before the end of the
+       hold at ff, 1.08 V and 125 C.
+     - serious
+     - Open. The fast_hot corner is in the sign-off now, and every row that
+       runs at every corner runs there.
+     - planned: ``sfdr`` and ``function`` read at the end of the
+       hold, a hold_drift row
+   * - 25
+     - The model is 20 dB pessimistic at low input frequency at slow.
+     - serious
+     - Open.
+     - planned: a model-against-transistor table at three
+       frequencies
+   * - 26
+     - xprot's source sat up to 0.80 V above its n-well, the main gate, in
+       every precharge.
+     - moderate
+     - xprot's well is on CB's top, which is never below ``pmid`` or the gate
+       by more than a few tens of mV once the supply is up. xprot is 16 um and
+       xpre thin-oxide, to keep the precharge within its window at slow_cold.
+     - ``junction_operating``; ``junction_forward`` stays open for the supply
+       ramp, which no floating well with a p+ region on VDD can follow
+   * - 27
+     - The top plates start to reset while hold is still high.
+     - moderate
+     - Open.
+     - planned: a check that the top plates are still while hold is
+       high
+   * - 28
+     - The stress report named extracted devices by number.
+     - minor
+     - The stress post names each finger after the schematic device with the
+       same model, terminals, length and summed width.
+     - the stress post's tests
+   * - 29
+     - The pair's supply entered at one label on a 0.3 um Metal2 track, about
+       25 ohm of rail to the far strong switch.
+     - minor
+     - vdd on a 4.5 um Metal4 strap over the top-plate row with vias along
+       every source bar, labelled at both ends, and vss on Metal4 over the
+       tie ring. By hand, about 1.2 ohm from each strong switch's source to
+       its nearer vdd label.
+     - ``top_over`` on both sides

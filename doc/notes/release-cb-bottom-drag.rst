@@ -38,7 +38,28 @@ bench at slow_cold and fast for the hold gap:
    fast. Without the lift capacitor of the time (since removed) it gave
    -52 mV at fast and -93 ps at slow_cold.
 
-The release that keeps CB's bottom above VSS first turns the lift off and
-only then pulls the gate down, and at slow_cold that sequence does not fit
-between ``hld`` and the hold rise that the hold window (``phase_hold``, 8.5 ns)
-leaves. The case stays open in the pending list under ``lv_stress``.
+A fourth attempt let the drag happen and made every device with a terminal on
+CB's bottom or the lift node thick-oxide (ten devices). The oxide then stood
+it, but on the schematic at fast CB's bottom and the lift node went 0.34 V
+below VSS, which forward biases their n+ junctions past the 0.3 V that
+``junction_forward`` allows.
+
+Fix: a release of a different kind, in which the gate is never pulled down
+while ``xlift`` can join CB's top to it.
+
+* ``hld_b`` falling cuts the lift's transmission gate from CB's bottom
+  (``xtgc``) and raises the lift node through ``xlifth`` at once.
+* The gate's pull-down has a third device, ``xgdlf``, whose gate is the lift
+  node, so it conducts only once the lift is high and ``xlift`` is off.
+* The release no longer waits for CB's bottom to fall. CB's bottom is pulled
+  down by ``xcbr`` in parallel with the gate, so for a while the gate is at
+  VSS while CB's top still holds VDD plus part of the input. ``xlift`` and
+  ``xrech`` are thick-oxide for that reason, and ``xrech`` is 24 um so that
+  it still refills CB within the hold at slow.
+
+With the pair extracted, CB's bottom stays above -55 mV at the release, and
+the hold gap is 127 ps at fast and 201 ps at slow_cold against 113 ps before
+(``signoff sim`` of the stress and function benches at every corner). The
+worst lv margin of the bootstrap is now at the start of track, and the worst
+of the whole front end is in the phase generator and the strong switch's
+driver (the README gives the figures of the run).
