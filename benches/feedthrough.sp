@@ -12,11 +12,12 @@ vdacp dacp 0 0
 vdacn dacn 0 0
 .include benches/fixture.spice
 
+* A 50 ps maximum step reads within 0.01 dB of a 20 ps one (fast_hot).
 .options method=gear reltol=1e-4 rshunt=1e12 klu
 .control
 set num_threads=1
 save v(topp) v(topn) v(sp) v(sn)
-tran 20p 250n
+tran 20p 250n 0 50p
 write feedthrough.raw
 .endc
 .end

@@ -14,7 +14,8 @@ vdacp dacp 0 0
 vdacn dacn 0 0
 .include benches/fixture.spice
 
-* A 100 ps maximum step keeps every sample within 0.0006 VDD of a 10 ps run.
+* A 100 ps maximum step keeps every sample within 0.0006 VDD of a 10 ps run,
+* and 200 ps moves the least VGS by 0.00002 VDD more (fast_hot).
 .options method=gear reltol=1e-4 rshunt=1e12 klu
 .control
 set num_threads=1
@@ -26,7 +27,7 @@ save v(xdut.xpair.xbsp_gate) v(xdut.xpair.xbsn_gate)
 * operating point: with CB's top left floating (the planted guard-gate fault)
 * the operating point does not converge at slow_cold. CB is charged in the
 * first precharge, 10 ns before the first sample, which the post leaves out.
-tran 20p 842n 0 100p uic
+tran 20p 842n 0 200p uic
 write vgs.raw
 .endc
 .end

@@ -15,7 +15,7 @@ BOLTZMANN = 1.380649e-23
 FULL_SCALE = 1.0
 GATE_OFF = 0.5
 PAIR_SCHEMATIC = Path("spice/sarp_pair.spice")
-POWERED = 210e-9  # stress bench: the supply ramp ends at 200 ns
+POWERED = 110e-9  # stress bench: the supply ramp ends at 100 ns
 SOURCES = ("v(sp)", "v(sn)")
 STAIRCASE = [-FULL_SCALE + 2 * FULL_SCALE * k / 7 for k in range(8)]
 

@@ -220,7 +220,7 @@ class StressRun:
         self.waves["xdut.xpair.xbsp_gate"][100] = 1.0
         self.waves["xdut.xpair.xbsp_guard"][200] = 3.0
         self.waves["xdut.xpair.xbsp_pmid"][200] = 1.0
-        self.waves["xdut.xpair.xbsp_pmid"][150] = 1.7
+        self.waves["xdut.xpair.xbsp_pmid"][80] = 1.7
         self.waves["xdut.xpair.xbsp_pmid"][300] = 1.5
 
     def raw(self, name, vectors):
@@ -246,7 +246,7 @@ def test_stress_names_schematic_devices(monkeypatch, tmp_path, capsys):
         "lv worst: xdut.xpair.xbsp.xlift vgs 1.4000 V at 100.00 ns",
         "hv worst: xdut.xpair.xbsp.xprot vgs 2.0000 V at 200.00 ns",
         "junction_forward_mv = 500",
-        "junction worst: xdut.xpair.xbsp.xprot s 0.5000 V at 150.00 ns",
+        "junction worst: xdut.xpair.xbsp.xprot s 0.5000 V at 80.00 ns",
         "junction_operating_mv = 300",
         "operating junction worst: xdut.xpair.xbsp.xprot s 0.3000 V at 300.00 ns",
         "top_over_mv = -600",

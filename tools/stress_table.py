@@ -33,7 +33,7 @@ def main():
     parser.add_argument("run", help="run folder of the stress bench (holds run.sp, cells.spice, stress.raw)")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--label", required=True, help="the run named in the table's caption")
-    parser.add_argument("--ramp-end", type=float, default=200e-9)
+    parser.add_argument("--ramp-end", type=float, default=100e-9)
     parser.add_argument("--output", required=True)
     args = parser.parse_args()
 
