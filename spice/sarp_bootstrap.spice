@@ -35,14 +35,14 @@ xcb17 cbt cbb cap_cmim w=6.4u l=6.4u
 * pmid in every precharge. With its threshold no longer lowered by that
 * forward bias, xprot is twice as wide.
 xpre  pmid pre_b vdd cbt sg13_lv_pmos w=8u l=0.13u ng=4      ; pmid stays within 0.45 V of VDD
-xprot gate guard pmid cbt sg13_hv_pmos w=16u l=0.4u ng=8     ; gate to 0.95 VDD in about 1 ns at slow_cold
+xprot gate guard pmid cbt sg13_hv_pmos w=16u l=0.4u ng=4     ; gate to 0.95 VDD in about 1 ns at slow_cold
 
 * lift and guard
 * xlift and xrech are thick-oxide because the gate is pulled to VSS while CB
 * still holds VDD plus part of the input.
 xlift gate lift cbt cbt sg13_hv_pmos w=8u l=0.4u ng=4      ; lifts the gate in about 1 ns at slow_cold
 xguard guard lift gate cbt sg13_lv_pmos w=2u l=0.13u        ; guard follows the gate within 0.1 V
-xrech vdd gate cbt cbt sg13_hv_pmos w=24u l=0.4u ng=12     ; CB back to VDD within the hold at slow, 0.3 V of overdrive
+xrech vdd gate cbt cbt sg13_hv_pmos w=24u l=0.4u ng=6     ; CB back to VDD within the hold at slow, 0.3 V of overdrive
 * The guard starts at VDD-VT with trk, so that the lift never sees the
 * precharge PMOS with its gate at VSS and its source above VDD.
 xgpre vdd trk guard vss sg13_hv_nmos w=1u l=0.45u          ; only lifts the small guard node
@@ -69,7 +69,7 @@ xlifth lift hld_b vdd vdd sg13_lv_pmos w=1u l=0.13u        ; small, its gate kic
 * The gate's pull-down waits for the lift: xgdlf conducts only once the lift
 * node is high, when xlift no longer joins CB's top to the gate, so the gate
 * never drags CB's bottom below VSS.
-xgdhv gate vdd gdmid vss sg13_hv_nmos w=16u l=0.45u ng=8   ; sees VDD+Vin, hv cascode of the pull-down
+xgdhv gate vdd gdmid vss sg13_hv_nmos w=16u l=0.45u ng=4   ; sees VDD+Vin, hv cascode of the pull-down
 xgdlv gdmid rel gdlow vss sg13_lv_nmos w=8u l=0.13u ng=4   ; its fall with rel kicks the gate below VSS
 xgdlf gdlow lift vss vss sg13_lv_nmos w=4u l=0.13u ng=2    ; small, its gate loads the lift node
 xgrhv guard vdd gmid vss sg13_hv_nmos w=4u l=0.45u ng=2    ; guard down ahead of CB's bottom

@@ -17,7 +17,7 @@ xweak topw drvw vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
 
 * strong switch, about 40 ohm: the surge of precharge and lift keeps the top
 * plate within 80 mV of VDD while this switch's gate is at VSS
-xstrong top drvs vdd vdd sg13_lv_pmos w=60u l=0.13u ng=30
+xstrong top drvs vdd vdd sg13_lv_pmos w=60u l=0.13u ng=15
 
 * weak driver, three stages from smp, 40 ps edge into the 45 fF gate
 xwn1 sw1 smp vss vss sg13_lv_nmos w=0.5u l=0.13u
