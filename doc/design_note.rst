@@ -584,7 +584,7 @@ Metal4 over the tie ring, joined to the ring's Metal2 tracks wherever Metal3
 is free, and is labelled at both bottom corners.
 
 Every NMOS sits in the bottom or the top row, next to the ring, and no part of
-an N+ area is farther than about 6 um from it, so the ring alone meets the
+an N+ area is farther than about 10 um from it, so the ring alone meets the
 20 um of LU.b and there is no substrate tie inside the pair.
 
 Each device is drawn from one table of names and sizes at the top of the

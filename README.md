@@ -244,14 +244,14 @@ can't compute come from the `sarp` Python package (`python3 -m sarp.post BENCH`)
 | function | 8 differential DC levels over full scale, one a period, each step 1.5 ns before the clock rises | worst deviation from the best line (uV), gain, offset, hold_margin_ps, cbb_pre_mv | 1.2 min |
 | sfdr | coherent sine, 64 held samples after two warm-up periods, fin = 31/64 fs, 20 ps step | SFDR (dB) | 6.2 min |
 | sfdr100 | the same at 100 MS/s, 10 ps step | SFDR (dB) | 6.1 min (typical) |
-| vgs | from power-up, inp ramps 0 to VDD and inn VDD to 0 over 40 periods; the first sample is left out | least VGS at the sampling edge over VDD | 2.8 min |
+| vgs | from power-up, inp ramps 0 to VDD and inn VDD to 0 over 40 periods, 200 ps step; the first sample is left out | least VGS at the sampling edge over VDD | 2.8 min |
 | settling | full-scale steps both ways, 1.5 ns before the clock rises | error against a sample three periods after each step (uV), and the end-of-track error | 1.1 min |
-| stress | supply ramp, sine, both rails, rail-to-rail steps in hold; reltol 1e-6, trtol 1 | least lv and hv margin (mV), largest junction forward bias (mV), top plate above VDD while rst is high, least top plate in hold | 8.7 min |
+| stress | 100 ns supply ramp, two sine periods, both rails two periods each, rail-to-rail steps in hold; reltol 1e-6, trtol 1 | least lv and hv margin (mV), largest junction forward bias over the run and after the ramp (mV), top plate above VDD while rst is high, least top plate in hold | 8.7 min |
 | noise | .noise in the frozen state of the sampling instant (track, strong reset off, weak reset on, main gates pinned at their bootstrapped level from a transient) at 125 C; both sides are schematics | sampled noise (uV, an estimate), kT/(Cs+Ctop) | 2 s |
 | pedestal | DC at +0.9 of full scale, 30 mismatch seeds | held step across the smp edge, top - g bottom (uV) | 29 s a seed, 30 seeds |
 | power | full-scale sine near Nyquist, 10 periods | supply power (uW) | 1.3 min (typical) |
 | startup | supply ramp from 0 in 200 ns with the clock running | cycles to 1 mV of steady state | 1.0 min |
-| feedthrough | sine with the clock stopped in hold | held ripple over input (dB) | 1.0 min |
+| feedthrough | sine with the clock stopped in hold, 50 ps step | held ripple over input (dB) | 1.0 min |
 | cdac | ten upward SAR bit trials for three inputs | top-plate margin below VDD (mV) | 0.5 min |
 | phases, phases_startup | the phase generator alone | phase intervals, power, periods to the right sequence | 1.2 min and 1.9 min |
 | model | a ramp through the front end, a switch sweep and an array run, the fit, the model in Icarus, then the sfdr deck on the transistors | model and transistor SFDR (dB), their difference, every fitted parameter | 8.0 min |
@@ -302,11 +302,11 @@ the shared edges of a line and its own wide part shield the measurement. Our
 check turns shielding off for that reason. The tests in `tests/test_rules.py`
 draw a passing and a failing layout for each rule near its limit.
 
-On the pair as drawn every count is 0, and the farthest N+ Activ lies about
-6.3 um from the tie ring. The planted fault `fault_tie_ring` in
+On the pair as drawn every count is 0, because every NMOS row lies beside the
+tie ring. The planted fault `fault_tie_ring` in
 `signoff/sarp_pair.toml` applies `tests/faults/tie_ring.patch`, which draws
 the pair without its ring, the only substrate tie it has. `make rules` then
-flags all 44 N+ areas of the pair under LU.b and fails, and the sign-off of
+flags all 46 N+ areas of the pair under LU.b and fails, and the sign-off of
 the pair counts the fault as caught.
 
 ## Where things are
