@@ -598,31 +598,24 @@ the release devices at their present sizes.
 
    * - Check
      - Result
-     - Time
    * - DRC, the kit's KLayout deck
      - no violation
-     - 5 s
    * - LVS, Magic and netgen
-     - 102 devices and 15 ports match
-     - 1 s
+     - 99 devices, 51 nets and 17 ports match
    * - extraction, capacitance only
-     - 392.2 fF of wiring
-     - 1 s
+     - 447.8 fF of wiring
    * - area
-     - 7422.7 um2, 147.1 um by 50.5 um
-     -
-   * - pair_vgs, the pair alone
-     - 0.880 VDD at typical, least 0.868 VDD at fast
-     - 21 s for four corners
+     - 9265.5 um2, 160.9 um by 57.6 um
+   * - pair_vgs, the pair alone, with its well junctions
+     - 0.909 VDD at typical, least 0.896 VDD at fast_hot
    * - fault_tie_ring, the pair without its tie ring
-     - caught, ``make rules`` reports LU.b
-     - 2 s
+     - caught, ``make rules`` reports LU.b for 46 N+ areas
 
 The function bench at typical reads almost the same with the pair extracted as
-with its schematic, except for the release. The schematic column is the pair's
-netlist with no wire load inside it, run with ``signoff sim signoff/sarp.toml
-function --corner typical --schematic``, and the extracted column comes from
-run R4 of the README (``signoff run signoff/sarp.toml``).
+with its schematic, except for the release. Both columns come from ``signoff
+sim signoff/sarp.toml function --corner typical``, the schematic one with
+``--schematic``, which leaves out every wire load inside the pair but keeps
+the well junctions.
 
 .. list-table:: Function bench at typical
    :header-rows: 1
@@ -631,42 +624,32 @@ run R4 of the README (``signoff run signoff/sarp.toml``).
      - Schematic
      - Extracted pair
    * - error_uv
-     - 34.3
-     - 36.6
+     - 33.9
+     - 36.2
    * - gain
-     - -0.949
+     - -0.948
      - -0.933
    * - offset_mv
      - 0.000
-     - 0.190
+     - 0.036
    * - hold_margin_ps
-     - 407
-     - 211
+     - 279
+     - 174
    * - cbb_pre_mv
-     - 3.8
-     - 3.5
+     - 32.1
+     - 28.7
 
-The gain is 1.7 % lower with the pair extracted. Each top plate carries
-12.5 fF of wiring, and the weak switch's drain ``topw``, which the resistor
-keeps joined to the plate in hold, carries another 7.4 fF. The release is the
-real difference. The extraction put two to four times the capacitance that was
-estimated before the pair was drawn on the release path (CB's bottom 28 fF
-against 7 fF, the gate 18 fF against 10 fF, ``rel`` 10 fF against none), so
-CB's bottom and then the gate fell later, and ``hold`` rose before both gates
-were below 0.5 V: -542 ps at slow_cold at first. The pull-down and the
-release grew (``xgdhv`` 16 um, ``xgdlv`` 8 um, ``xrelp1`` and ``xrelp2``
-3 um), the capacitor on the lift node went, and the last delay stage before
-``hold`` (``xhd2`` in ``sarp_phasegen``) is longer. The hold margin is now
-112.6 ps at slow_cold, its worst corner, and 210.6 ps at typical, in run R4
-of the README (``signoff run signoff/sarp.toml``).
-
-The faster release has a cost that is still open. The gate now falls while
-``xlift`` still joins CB's top to it, and CB's bottom is dragged about 0.2 V
-below VSS before ``xcbd`` holds it, which puts ``xcbd``, ``xtglp`` and
-``xtgbp`` up to 124 mV at fast past their rating. Three attempts at a release that turns
-the lift off first either kept the drag or cost the hold gap at slow_cold (the
-note "CB's bottom dragged below VSS at release, pair extracted"), and
-``lv_stress`` stays in the pending list.
+The gain is 1.6 % lower with the pair extracted, because each top plate carries
+about 12 fF of wiring, and the weak switch's drain ``topw``, which the resistor
+keeps joined to the plate in hold, carries more. The release is the real
+difference. The extraction puts two to four times the capacitance that was
+estimated before the pair was drawn on the release path (CB's bottom, the gate,
+the lift node and ``rel``), so the lift rises and the gate falls later. The
+first pair's release grew for that reason (the notes "CB's bottom dragged below
+VSS at release, pair extracted" and "Gate pull-down fighting the lift PMOS" have
+its history). With the present release, which starts at ``hld_b`` and no longer
+waits for CB's bottom, the hold margin is 127 ps at fast, its worst corner, and
+174 ps at typical (the README's table of rows gives the run).
 
 Note that Magic, as signoff runs it on the flattened layout, gives a MOS whose
 source and drain are one net the whole Metal1 area and perimeter of that net as
