@@ -43,7 +43,7 @@ DEVICES = {
     "xtgln": ("nmos", 0.5, 0.13, 1),
     "xtgc": ("nmos", 0.5, 0.13, 1),
     "xtglp": ("pmos", 0.5, 0.13, 1),
-    "xtglt": ("nmos", 0.3, 0.13, 1),
+    "xtglt": ("nmos", 1, 0.13, 1),
     "xliftp": ("pmos", 0.5, 0.13, 1),
     "xlifth": ("pmos", 1, 0.13, 1),
     "xgdhv": ("nmosHV", 16, 0.45, 4),

@@ -59,7 +59,7 @@ xtgc cbb hld_b tlm vss sg13_lv_nmos w=0.5u l=0.13u
 xtglp cbb trk_b lift vdd sg13_lv_pmos w=0.5u l=0.13u       ; small, its edge kicks lift below VSS
 * The lift node must fall at once at low inputs, where xtglp stops near |VT|
 * and the guard is not up yet; xtglt does that whatever the thresholds are.
-xtglt cbb trk lift vss sg13_lv_nmos w=0.3u l=0.13u
+xtglt cbb trk lift vss sg13_lv_nmos w=1u l=0.13u          ; pulls the lift to CB's bottom against xlift's coupling, which sets the track's pace at slow_cold
 
 * lift release
 xliftp lift pre_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u      ; holds lift through precharge

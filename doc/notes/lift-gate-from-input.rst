@@ -9,6 +9,7 @@ instead, so that the charge went to the 25 ohm source. At inputs near VDD the
 lift node then sat at the input while CB's bottom was still at VSS, ``xlift``
 stayed off and the gate never lifted (VGS 0.31 V at typical).
 
-Fix: the lift gate is tied to CB's bottom again, and ``xtglt`` is back to
-0.3 um. CB's bottom is held at VSS by ``xcbd`` through the precharge, and the
-bump at the start of track is within the ratings (``lv_stress``).
+Fix: the lift gate is tied to CB's bottom again. CB's bottom is held at VSS
+by ``xcbd`` through the precharge, and the bump at the start of track is within
+the ratings (``lv_stress``). ``xtglt`` is 1 um for another reason (the note
+"Slow track at slow_cold").
