@@ -25,9 +25,10 @@ signoff: benches layout
 rules: layout
 	$(PYTHON) layout/rules.py build/gds/sarp_pair.gds --cell sarp_pair
 
-# The one-unit CB fault must move the model's fitted gate drive and its SFDR
+# The one-unit CB fault must move the model's fitted gate drive and its SFDR,
+# against the fit as built in the sign-off run RUN
 fault-model: benches
-	$(PYTHON) tests/fault_cb_model.py --run build/signoff/sarp --build build/fault_model
+	$(PYTHON) tests/fault_cb_model.py --run $(RUN) --build build/fault_model
 
 # SFDR of the model against input frequency and amplitude at each corner,
 # from the model bench's fits in RUN, outside CI

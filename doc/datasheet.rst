@@ -544,8 +544,11 @@ value for each hold.
      - as at the front end
 
 In track each side is a backward-Euler loop of the source resistance, the
-main switch, Cs and the top plate's capacitance Ct and resistance to VDD. The
-switch's on-resistance is a polynomial in the input along the final VGS, and
+main switch, Cs and the top plate's capacitance Ct and resistance to VDD. That
+resistance is the strong reset switch's until ``rst`` opens it, and the weak
+path's after. At slow the strong switch opens only 2.6 ns before the sampling
+instant, which is about three time constants of the weak path, so the top
+plate is still settling when ``smp`` falls. The switch's on-resistance is a polynomial in the input along the final VGS, and
 its conductance scales with the gate's shortfall from that VGS. The gate's
 VGS is the final VGS less eta times the lag of CB's bottom plate behind the
 input, and that plate follows the input from a fitted start with the
@@ -555,8 +558,16 @@ phase, which is largest at the top of the input range. When ``smp`` falls,
 each top plate keeps its charge u, and in hold it shows VDD - k(u) u plus the
 top-plate injection, a Chebyshev series in u whose constant and slope are the
 constant and input-dependent injection. The attenuation k is Cs/(Cs+Ct),
-with a small change over the top plate's level. The phase edges follow the
-clock edges by fitted delays. The model has no noise and no mismatch.
+with a small change over the top plate's level. A further term follows the
+top plate's lift above VDD at the sampling instant, which is the loop's
+current through the weak path: the weak switch opens 100 to 200 ps after
+``smp`` falls and lets some charge through meanwhile. In hold the top plate
+drifts as the off reset switches leak into it. The drift is negligible at
+every corner but fast_hot, where the top plate climbs by up to 0.85 mV/ns and
+the held difference moves by about 2 mV between 1.5 ns and 4.5 ns into hold.
+The testbench reads each held value as the SAR does, as the mean from 0.2 to
+0.25 of a period into hold. The phase edges follow the clock edges by fitted
+delays. The model has no noise and no mismatch.
 
 The model bench (``model`` in ``signoff/sarp.toml``) fits every parameter at
 each corner from transistor runs that it makes itself, with the pair
@@ -564,8 +575,12 @@ extracted:
 
 - a slow ramp through the whole front end, each leg from rail to rail over
   24 periods with a 50 mV CDAC step in every hold, which gives the held
-  transfer, the attenuation, the top-plate resistance, the gate's VGS at the
-  sampling instant and the settling of CB's bottom plate,
+  transfer (over full scale and 25 mV beyond), the attenuation, the top
+  plate's drift in hold, the resistance of both top-plate paths and the
+  strong switch's opening, the gate's VGS at the sampling instant and the
+  settling of CB's bottom plate,
+- a slew run, whose input crosses levels across full scale at up to
+  80 mV/ns as ``smp`` falls, which gives the term in the top plate's lift,
 - a DC sweep of the main switch's extracted fingers over input and VGS, which
   gives the on-resistance and the conductance around the final VGS,
 - a small-signal run of one array at the corner, which gives Cs.
@@ -682,7 +697,10 @@ model at one corner, for example with the fit of run R7 at slow:
 Both the model and the transistors put their largest spur at the third
 harmonic at every corner. The note "Model SFDR off by up to 12 dB before the
 gate's tracking was fitted" tells how the fit got there, and shows that 10 %
-in the settling time constant moves the model's SFDR by at most 0.7 dB.
+in the settling time constant moves the model's SFDR by at most 0.7 dB. The
+note "Model SFDR off by up to 5 dB after the bootstrap redesign" tells what
+the redesign and fast_hot added to the model, with its figures at all five
+corners.
 
 .. figure:: plots/switch_vs_input.png
 

@@ -26,6 +26,7 @@ save v(sp) v(sn) v(inp) v(inn) v(botp) v(botn) v(topp) v(topn) v(hold) v(clk)
 save v(xdut.smp) v(xdut.trk) v(dacp)
 save v(xdut.xpair.xbsp.gate) v(xdut.xpair.xbsn.gate) v(xdut.xpair.xbsp_gate) v(xdut.xpair.xbsn_gate)
 save v(xdut.xpair.xbsp.cbb) v(xdut.xpair.xbsn.cbb) v(xdut.xpair.xbsp_cbb) v(xdut.xpair.xbsn_cbb)
+save v(xdut.xpair.xrsp.drvs) v(xdut.xpair.xrsn.drvs) v(xdut.xpair.xrsp_drvs) v(xdut.xpair.xrsn_drvs)
 tran 20p 528n 0 50p
 write fit_ramp.raw
 .endc

@@ -2,7 +2,8 @@
 // Each side tracks its source through the bootstrapped switch, whose on-resistance follows the
 // input and a gate drive that settles over the track phase, into the series Cs and top-plate path.
 // When smp falls the top plate keeps its charge, and in hold it shows the attenuated sample plus
-// the fitted charge injection. Phase edges come from the clock through fitted delays.
+// the fitted charge injection, and drifts as the off reset switches leak into it. Phase edges
+// come from the clock through fitted delays.
 
 `timescale 1ps / 1fs
 
@@ -15,14 +16,21 @@ module sarp_frontend #(
   parameter real ATTENUATION = 0.93,
   parameter real ATTENUATION_LEVEL = 0.0,
   parameter real RTOP = 600.0,
+  parameter real RSTRONG = 40.0,
   parameter real ETA = 0.9,
+  parameter real VT = 25.85e-3,
+  parameter real LIFT_SQUARE = 0.0,
+  parameter real T_FIT_READ = 2.0e-9,
   parameter real T_GATE_0 = 0.5e-9, T_GATE_1 = 0.0,
   parameter real T_TRACK = 2.2e-9,
   parameter real T_SAMPLE = 0.12e-9,
   parameter real T_HOLD = 1.2e-9,
   parameter real T_RELEASE = 0.4e-9,
+  parameter real T_STRONG = 4.3e-9,
   parameter real INJECTION_0 = 0.0, INJECTION_1 = 0.0, INJECTION_2 = 0.0, INJECTION_3 = 0.0, INJECTION_4 = 0.0,
   parameter real INJECTION_5 = 0.0, INJECTION_6 = 0.0, INJECTION_7 = 0.0, INJECTION_8 = 0.0,
+  parameter real DRIFT_0 = 0.0, DRIFT_1 = 0.0, DRIFT_2 = 0.0,
+  parameter real LIFT_0 = 0.0, LIFT_1 = 0.0, LIFT_2 = 0.0,
   parameter real VGS_FINAL_0 = 1.1, VGS_FINAL_1 = 0.0, VGS_FINAL_2 = 0.0, VGS_FINAL_3 = 0.0,
   parameter real TAU_0 = 1.0e-9, TAU_1 = 0.0, TAU_2 = 0.0,
   parameter real TAU_RAMP_0 = 1.0e-9, TAU_RAMP_1 = 0.0, TAU_RAMP_2 = 0.0,
@@ -41,7 +49,7 @@ module sarp_frontend #(
   output logic hold
 );
 
-  logic trk = 1'b0, smp = 1'b1;
+  logic trk = 1'b0, smp = 1'b1, strong_on = 1'b1;
   initial hold = 1'b0;
 
   // phases from the clock edges
@@ -49,6 +57,8 @@ module sarp_frontend #(
     hold <= #(T_RELEASE * 1.0e12) 1'b0;
     trk <= #(T_TRACK * 1.0e12) 1'b1;
     smp <= #(T_TRACK * 1.0e12) 1'b1;
+    strong_on <= 1'b1;
+    strong_on <= #(T_STRONG * 1.0e12) 1'b0;
   end
 
   always @(negedge clk) begin
@@ -109,6 +119,22 @@ module sarp_frontend #(
     return ATTENUATION + ATTENUATION_LEVEL * u;
   endfunction
 
+  // Charge that the weak switch lets through as it opens, from the top
+  // plate's lift above VDD at sampling, which carries the loop's current
+  function automatic real opening(input real u, input real lift);
+    real x;
+    x = 2.0 * u / VDD - 1.0;
+    return lift * (LIFT_0 + x * (LIFT_1 + x * LIFT_2)) + LIFT_SQUARE * lift * lift;
+  endfunction
+
+  // Top-plate slope in hold: subthreshold leak of the off reset PMOS from
+  // VDD, which dies as the top plate comes up to VDD
+  function automatic real drift(input real top);
+    real x;
+    x = VDD - top;
+    return (DRIFT_0 + x * (DRIFT_1 + x * DRIFT_2)) * (1.0 - $exp(-x / VT));
+  endfunction
+
   // one state a side: 0 is p, 1 is n
   real source [0:1], dac [0:1];
   real bottom [0:1], plate [0:1], cbb [0:1], last [0:1], kept [0:1], held [0:1];
@@ -143,7 +169,20 @@ module sarp_frontend #(
     tracking = 1'b0;
     for (int side = 0; side < 2; side++) begin
       kept[side] = bottom[side] - (plate[side] - VDD);
-      held[side] = VDD - attenuation(kept[side]) * kept[side] + injection(kept[side]);
+      held[side] = VDD - attenuation(kept[side]) * kept[side] + injection(kept[side])
+                 + opening(kept[side], plate[side] - VDD);
+    end
+  end
+
+  // Hold: held is the value at the fit's read, T_FIT_READ into hold, so it
+  // is first carried back to the edge along the drift
+  always @(posedge hold) begin
+    for (int side = 0; side < 2; side++)
+      held[side] = held[side] - T_FIT_READ * drift(held[side] + attenuation(kept[side]) * dac[side]);
+    while (hold) begin
+      #(DT * 1.0e12);
+      if (hold) for (int side = 0; side < 2; side++)
+        held[side] = held[side] + DT * drift(held[side] + attenuation(kept[side]) * dac[side]);
     end
   end
 
@@ -153,7 +192,8 @@ module sarp_frontend #(
   end
 
   // Backward-Euler step of one side's track loop: source, RS and the switch
-  // into Cs, then Ct and RTOP from the top plate to VDD
+  // into Cs, then Ct and the reset path from the top plate to VDD, RSTRONG
+  // until the strong switch opens and RTOP after
   task automatic step(input int side);
     real v, vgs, conductance, a, b, gt, m, across;
     v = bottom[side];
@@ -169,7 +209,7 @@ module sarp_frontend #(
 
     a = CS / DT;
     b = CT / DT;
-    gt = 1.0 / RTOP;
+    gt = strong_on ? 1.0 / RSTRONG : 1.0 / RTOP;
     across = v - plate[side];
     m = a * conductance / (conductance + a);
     plate[side] = (m * (source[side] - across) + b * plate[side] + gt * VDD) / (m + b + gt);

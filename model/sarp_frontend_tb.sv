@@ -57,9 +57,11 @@ module sarp_frontend_tb;
     #(dut.DT * 1.0e12);
   end
 
-  // one held value a hold, read just after it starts
+  // One held value a hold, where the sfdr post reads it. Its window runs from
+  // 0.2 to 0.25 of a period into hold, and the middle stands for the mean
+  // because the top plate drifts at a steady slope.
   always @(posedge hold) begin
-    #10.0;
+    #(0.225 * period * 1.0e12);
     if (taken >= warmup) $fdisplay(file, "%.12e", topp - topn);
     taken = taken + 1;
     if (taken == warmup + count) begin

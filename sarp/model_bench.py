@@ -139,17 +139,62 @@ def array_capacitance(folder, header, netlist):
     return capacitance
 
 
-def fit(folder, header, netlist, vdd):
-    """Every parameter of the corner, from the ramp run, the switch sweep and the array."""
+def pwl(node, points):
+    """A PWL source on node, a few points to a line."""
+    pairs = [f"{time:.9g} {value:.6g}" for time, value in points]
+    lines = [f"v{node} {node} 0 pwl("]
+    for start in range(0, len(pairs), 6):
+        lines.append("+ " + " ".join(pairs[start:start + 6]))
+    lines.append("+ )")
+    return lines
+
+
+def slew_run(folder, header, netlist, vdd):
+    """Both sides' held samples of the slew run, whose input crosses each level at a set slew as smp falls."""
+    pairs = model.slew_pairs(vdd)
+    points = model.slew_source(pairs, vdd)
+    deck = Path(folder) / "fit_slew.sp"
+    deck.write_text("\n".join([
+        "Sarp model fit: the input crosses each level at up to 80 mV/ns as smp falls",
+        f".include {header}",
+        f".include {netlist}",
+        "vdd vdd 0 {vdd}",
+        "vaux vaux 0 {vdd}",
+        "vclk sclk 0 pulse(0 {vdd} 5n 50p 50p 9.95n 20n)",
+        *pwl("sp", points),
+        *pwl("sn", [(time, vdd - value) for time, value in points]),
+        "vdacp dacp 0 0",
+        "vdacn dacn 0 0",
+        ".include benches/fixture.spice",
+        ".options method=gear reltol=1e-4 rshunt=1e12 klu",
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(model.SLEW_VECTORS),
+        f"tran 20p {(len(pairs) + 1) * model.PERIOD + 10e-9:.6g} 0 50p",
+        "write fit_slew.raw",
+        ".endc",
+        ".end",
+    ]) + "\n")
+    ngspice(deck, folder, "fit_slew.raw")
+    data = Run(folder).raw("fit_slew.raw", model.SLEW_VECTORS)
+    slew = [model.slew_records(data, vdd, side) for side in "pn"]
+    if any(side["u"].size != len(pairs) for side in slew):
+        raise MeasurementError(f"the slew run holds {slew[0]['u'].size} samples, expected {len(pairs)}")
+    return slew
+
+
+def fit(folder, header, netlist, vdd, temperature):
+    """Every parameter of the corner, from the ramp and slew runs, the switch sweep and the array."""
     raw = ngspice(compose(RAMP_DECK, Path(folder) / "fit_ramp.sp", header, netlist), folder, "fit_ramp.raw")
     data = Run(folder).raw(raw.name, model.RAMP_VECTORS)
     edges = model.phase_edges(data, vdd)
     positive, negative = model.ramp_records(data, vdd, "p", edges), model.ramp_records(data, vdd, "n", edges)
     gate = model.fit_gate(positive, negative)
+    slew = slew_run(folder, header, netlist, vdd)
     vin, vgs, current = switch_sweep(folder, header, netlist, vdd)
     switch = model.fit_switch(vin, vgs, current, SWEEP_VDS, gate["vgs_final"])
     cs = array_capacitance(folder, header, netlist)
-    return model.fit_corner(positive, negative, edges, vdd, cs, gate, switch)
+    return model.fit_corner(positive, negative, edges, slew, vdd, temperature, cs, gate, switch)
 
 
 def run_model(folder, parameters, frequency=SFDR_FREQUENCY, amplitude=SFDR_AMPLITUDE, count=SFDR_COUNT,
@@ -190,7 +235,8 @@ def main(argv=None):
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
         vdd = float(environment("SIGNOFF_VDD"))
-        parameters = fit(folder, header, netlist, vdd)
+        temperature = float(environment("SIGNOFF_TEMP"))
+        parameters = fit(folder, header, netlist, vdd, temperature)
         (Path(folder) / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
         modelled = spectrum.sfdr(run_model(folder, parameters), coherent=True)
         transistors = None if arguments.fit_only else transistor_sfdr(folder, header, netlist)

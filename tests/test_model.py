@@ -11,8 +11,12 @@ PERIOD = 20e-9
 
 
 def synthetic_ramp(k0=0.93, k1=0.01, injection=(4e-3, 2e-3, 1e-4), tau=0.7e-9, start=0.4e-9, eta=0.9,
-                   tau_ramp=0.5e-9, step=0.05):
-    """Waves of a ramp run with known parameters, sampled every 10 ps over 24 periods."""
+                   tau_ramp=0.5e-9, step=0.05, drift=None, rail_bend=0.0):
+    """Waves of a ramp run with known parameters, sampled every 10 ps over 24 periods.
+
+    drift(top) is the top plate's slope in hold, taken at its value at the fit's read and kept over the hold.
+    rail_bend adds that much to the held value of a sample within 50 mV of either rail.
+    """
     time = np.arange(0.0, 24 * PERIOD, 10e-12)
     phase = time % PERIOD
     clock = np.where((phase > 5e-9) & (phase < 15e-9), VDD, 0.0)
@@ -20,8 +24,9 @@ def synthetic_ramp(k0=0.93, k1=0.01, injection=(4e-3, 2e-3, 1e-4), tau=0.7e-9, s
     sample = np.where((phase > 7e-9) & (phase < 15.1e-9), VDD, 0.0)
     hold = np.where((phase > 16e-9) | (phase < 5.4e-9), VDD, 0.0)
     dac = np.where((phase > 20.5e-9 % PERIOD) & (phase < 28.5e-9 % PERIOD), step, 0.0)
+    strong = np.where((phase > 5e-9) & (phase < 9.5e-9), 0.0, VDD)
     waves = {"time": time, "v(clk)": clock, "v(xdut.trk)": track, "v(xdut.smp)": sample, "v(hold)": hold,
-             "v(dacp)": dac}
+             "v(dacp)": dac, "v(xdut.xpair.xrsp.drvs)": strong, "v(xdut.xpair.xrsn.drvs)": strong}
 
     slope = VDD / (22 * PERIOD)
     for side, sign in (("p", 1.0), ("n", -1.0)):
@@ -39,6 +44,11 @@ def synthetic_ramp(k0=0.93, k1=0.01, injection=(4e-3, 2e-3, 1e-4), tau=0.7e-9, s
         kept = np.interp(instants, time, vin)
         level = k0 + k1 * kept
         held = VDD - level * (kept - dac) + np.polynomial.chebyshev.chebval(2 * kept / VDD - 1, injection)
+        held += np.where(np.minimum(kept, VDD - kept) < 0.05, rail_bend, 0.0)
+        if drift is not None:
+            # hold starts at 16 ns into each period; the fit reads at 16 + 2 ns
+            since = (phase - 16e-9) % PERIOD - 2e-9
+            held += drift(held - level * dac) * since
         top = np.where(hold > VDD / 2, held, VDD)
         waves.update({f"v(in{side})": vin, f"v(bot{side})": vin, f"v(top{side})": top,
                       f"v(xdut.xpair.xbs{side}.gate)": gate, f"v(xdut.xpair.xbs{side}.cbb)": cbb})
@@ -95,6 +105,114 @@ def test_fit_hold_fails_without_a_step():
     flat = [model.RampRecord(**{**record.__dict__, "step": 0.0}) for record in positive + negative]
     with pytest.raises(MeasurementError, match="CDAC step"):
         model.fit_hold(flat, VDD, ["p"] * len(positive) + ["n"] * len(negative))
+
+
+def test_fit_hold_leaves_out_the_rails():
+    # 300 uV within 50 mV of either rail would ring through a series fitted over them
+    truth = [4e-3, 2e-3, 3e-4, -2e-4]
+    fits = []
+    for bend in (0.0, 3e-4):
+        positive, negative = records_of(synthetic_ramp(injection=truth, rail_bend=bend))
+        assert min(record.vin for record in positive) < 0.05
+        fits.append(model.fit_hold(positive + negative, VDD, ["p"] * len(positive) + ["n"] * len(negative)))
+    assert fits[1][0] == pytest.approx(fits[0][0], abs=1e-12)
+    assert fits[1][2] == pytest.approx(fits[0][2], abs=1e-12)
+    assert fits[1][2][:4] == pytest.approx(truth, abs=2e-5)
+    near_rails = [record for record in positive + negative if min(record.vin, VDD - record.vin) < 0.05]
+    with pytest.raises(MeasurementError):
+        model.fit_hold(near_rails, VDD, ["p"] * len(near_rails))
+
+
+def leak(top, coefficients=(2e5, 4e5, 1e5), thermal=0.0343):
+    """Top-plate slope in hold of the model's form, in V/s."""
+    x = VDD - np.asarray(top)
+    return (coefficients[0] + coefficients[1] * x + coefficients[2] * x ** 2) * (1.0 - np.exp(-x / thermal))
+
+
+def test_fit_drift_recovers_the_leak_and_keeps_the_attenuation():
+    positive, negative = records_of(synthetic_ramp(k0=0.93, k1=0.01, drift=leak))
+    records = positive + negative
+    # Read without the drift taken out, the step would show about 5 % more attenuation
+    k0, k1, _ = model.fit_hold(records, VDD, ["p"] * len(positive) + ["n"] * len(negative))
+    assert k0 == pytest.approx(0.93, abs=2e-4)
+    assert k1 == pytest.approx(0.01, abs=4e-4)
+    fitted = model.fit_drift(records, VDD, 125.0)
+    assert fitted["vt"] == pytest.approx(0.0343, rel=1e-3)
+    top = np.array([0.2, 0.6, 1.0, 1.15])
+    assert leak(top, fitted["drift"], fitted["vt"]) == pytest.approx(leak(top), rel=0.01)
+
+
+def test_fit_drift_fails_on_bad_input():
+    positive, negative = records_of(synthetic_ramp(drift=leak))
+    records = positive + negative
+    with pytest.raises(MeasurementError, match="temperature"):
+        model.fit_drift(records, VDD, 400.0)
+    with pytest.raises(MeasurementError):
+        model.fit_drift(records, VDD, float("nan"))
+    with pytest.raises(MeasurementError, match="span"):
+        model.fit_drift([record for record in records if abs(record.held - 0.6) < 0.2], VDD, 125.0)
+    wavy = [dataclasses.replace(record, drift=record.drift + 5e4 * math.sin(40.0 * record.held)) for record in records]
+    with pytest.raises(MeasurementError, match="departs"):
+        model.fit_drift(wavy, VDD, 125.0)
+
+
+def test_strong_switch_timing_and_path():
+    waves = synthetic_ramp()
+    assert model.timing(model.phase_edges(waves, VDD))["t_strong"] == pytest.approx(4.5e-9, abs=20e-12)
+    positive, negative = records_of(waves)
+    records = [dataclasses.replace(record, strong_lift=40.0 * 1e-12 * record.strong_slope + 1e-4)
+               for record in positive + negative]
+    assert np.all(np.abs(records[0].strong_slope) > 1e6)
+    assert model.fit_strong_path(records, 1e-12, 600.0) == pytest.approx(40.0, rel=0.01)
+    backwards = [dataclasses.replace(record, strong_lift=-record.strong_lift) for record in records]
+    with pytest.raises(MeasurementError):
+        model.fit_strong_path(backwards, 1e-12, 600.0)
+    with pytest.raises(MeasurementError):
+        model.fit_strong_path(records, 1e-12, 60.0)
+
+
+@pytest.mark.parametrize("vdd", [1.08, 1.2, 1.32])
+def test_slew_source_crosses_each_level_at_its_rate(vdd):
+    pairs = model.slew_pairs(vdd)
+    assert len(pairs) >= 16
+    assert {rate for _, rate in pairs} == set(model.SLEW_RATES)
+    times, values = np.array(model.slew_source(pairs, vdd)).T
+    assert np.all(np.diff(times) > 0) and values.min() >= 0.0 and values.max() <= vdd
+    for index, (level, rate) in enumerate(pairs):
+        crossing = (index + 1) * PERIOD + model.SLEW_CROSSING
+        assert np.interp(crossing, times, values) == pytest.approx(level, abs=1e-6)
+        slope = (np.interp(crossing + 0.2e-9, times, values) - np.interp(crossing - 0.2e-9, times, values)) / 0.4e-9
+        assert slope == pytest.approx(rate, rel=1e-3)
+
+
+def synthetic_slew(terms=(-0.2, 4e-4, 6e-4), square=-0.05, injection=(4e-3, 2e-3, 1e-4), k0=0.93, k1=0.01):
+    """Held samples of a slew run of both sides, the top plate lifted by 600 ohm times 1 pF times the slew."""
+    sides = []
+    for sign, offset in ((1.0, 0.0), (-1.0, 2e-4)):
+        pairs = model.slew_pairs(VDD)
+        u = np.array([level if sign > 0 else VDD - level for level, _ in pairs])
+        lift = 600.0 * 1e-12 * sign * np.array([rate for _, rate in pairs])
+        x = 2.0 * u / VDD - 1.0
+        held = (VDD - (k0 + k1 * u) * u + np.polynomial.chebyshev.chebval(x, injection) + offset
+                + lift * (terms[0] + terms[1] * x + terms[2] * x ** 2) + square * lift ** 2)
+        sides.append({"u": u, "lift": lift, "held": held})
+    return sides
+
+
+def test_fit_lift_recovers_the_terms():
+    fitted = model.fit_lift(synthetic_slew(), VDD, 0.93, 0.01, [4e-3, 2e-3, 1e-4])
+    assert fitted["lift"][0] == pytest.approx(-0.2, rel=1e-3)
+    assert fitted["lift"][1:] == pytest.approx([4e-4, 6e-4], abs=2e-5)
+    assert fitted["lift_square"] == pytest.approx(-0.05, rel=0.01)
+
+
+def test_fit_lift_fails_on_bad_input():
+    flat = [{**side, "lift": side["lift"] * 0.1} for side in synthetic_slew()]
+    with pytest.raises(MeasurementError, match="lift"):
+        model.fit_lift(flat, VDD, 0.93, 0.01, [4e-3, 2e-3, 1e-4])
+    short = [{name: values[:3] for name, values in side.items()} for side in synthetic_slew()]
+    with pytest.raises(MeasurementError):
+        model.fit_lift(short, VDD, 0.93, 0.01, [4e-3, 2e-3, 1e-4])
 
 
 def test_fit_gate_recovers_tau_start_eta_and_ramp_lag():
@@ -200,7 +318,9 @@ def test_bench_needs_its_environment(monkeypatch):
 
 
 LINEAR = {"vdd": VDD, "cs": 1e-12, "ct": 70e-15, "attenuation": 0.93, "attenuation_level": 0.0, "rtop": 600.0,
-          "eta": 0.0, "t_track": 2.2e-9, "t_sample": 0.12e-9, "t_hold": 1.2e-9, "t_release": 0.4e-9,
+          "rstrong": 40.0, "eta": 0.0, "vt": 0.0259, "lift_square": 0.0, "t_track": 2.2e-9, "t_sample": 0.12e-9,
+          "t_hold": 1.2e-9, "t_release": 0.4e-9, "t_strong": 4.3e-9, "drift": [0.0] * (model.DRIFT_DEGREE + 1),
+          "lift": [0.0, 0.0, 0.0],
           "injection": [0.0] * (model.INJECTION_DEGREE + 1), "vgs_final": [1.1, 0.0, 0.0, 0.0],
           "tau": [0.5e-9, 0.0, 0.0], "tau_ramp": [0.5e-9, 0.0, 0.0], "t_gate": [0.3e-9, 0.0],
           "ron": [40.0, 0.0, 0.0, 0.0, 0.0], "gate": [0.0] * (model.GATE_POWERS * (model.GATE_ORDERS + 1))}
@@ -245,6 +365,44 @@ def test_static_cubic_injection_gives_its_third_harmonic(tmp_path):
     fundamental = 0.93 * 2 * amplitude
     expected = 20 * math.log10((2 * c3 * amplitude ** 3 / 4) / fundamental)
     assert ratio_db == pytest.approx(expected, abs=0.3)
+
+
+def fundamental(held, bin_):
+    return np.fft.rfft(held)[bin_] * 2 / held.size
+
+
+def test_model_top_plate_drifts_from_the_fit_read_to_the_sar_read(tmp_path):
+    # dtop/dt = 2e7 (VDD - top): the held difference decays by exp(-2e7 * 2.5 ns) from 2 ns into hold to 4.5 ns
+    plain = model_bench.run_model(tmp_path, LINEAR, frequency=50e6 * 7 / 64, amplitude=0.5, count=64)
+    leaking = model_bench.run_model(tmp_path, {**LINEAR, "drift": [0.0, 2e7, 0.0], "vt": 1e-4},
+                                    frequency=50e6 * 7 / 64, amplitude=0.5, count=64)
+    ratio = abs(fundamental(leaking, 7)) / abs(fundamental(plain, 7))
+    assert ratio == pytest.approx(math.exp(-0.05), abs=2e-3)
+
+
+def test_model_uses_the_strong_path_until_it_opens(tmp_path):
+    def held(**changes):
+        return model_bench.run_model(tmp_path, {**LINEAR, **changes}, frequency=50e6 * 7 / 64, amplitude=0.5, count=16)
+
+    strong_throughout = held(rstrong=40.0, rtop=5000.0, t_strong=19e-9)
+    assert strong_throughout == pytest.approx(held(rstrong=40.0, rtop=40.0), abs=1e-9)
+    weak_throughout = held(rstrong=40.0, rtop=5000.0, t_strong=0.0)
+    assert weak_throughout == pytest.approx(held(rstrong=5000.0, rtop=5000.0), abs=1e-9)
+    assert np.max(np.abs(strong_throughout - weak_throughout)) > 1e-3
+
+
+def test_model_adds_the_opening_charge_from_the_lift(tmp_path):
+    # At 0.78 MHz the top plate stands RTOP Cs dvin/dt above VDD, so lift_0 = 1 adds
+    # 2 RTOP Cs A w to the held difference, a quarter period ahead of the input
+    frequency, amplitude = 50e6 / 64, 0.5
+    plain = model_bench.run_model(tmp_path, LINEAR, frequency=frequency, amplitude=amplitude, count=64)
+    opened = model_bench.run_model(tmp_path, {**LINEAR, "lift": [1.0, 0.0, 0.0]}, frequency=frequency,
+                                   amplitude=amplitude, count=64)
+    added = fundamental(opened - plain, 1)
+    expected = 2 * 600.0 * 1e-12 * amplitude * 2 * math.pi * frequency
+    assert abs(added) == pytest.approx(expected, rel=0.03)
+    phases = 2 * math.pi * (np.arange(64) + 2) / 64
+    assert np.corrcoef(opened - plain, np.cos(phases))[0, 1] > 0.99
 
 
 def test_model_run_fails_on_bad_parameters(tmp_path):
