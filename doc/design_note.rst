@@ -236,6 +236,12 @@ below VDD+0.1 V in every phase and edge, power-up included. Six devices are
      - at the release the gate is pulled to VSS while CB's top still holds
        VDD plus part of the input, which puts up to VDD+Vin across them
 
+The thin-oxide devices stay within their rating for inputs that move by at
+most 1 V in 6 ns in track. A faster full-scale step late in track leaves CB's
+bottom behind the input and the top plate on the weak reset path alone, and
+takes ``xtgbn`` and ``xmain`` far past the rating (the note "Full-scale input
+steps in track").
+
 ``xpre`` went back to thin oxide: with its well on CB's top and no drag at the
 release, ``pmid`` stays within about 0.5 V of VDD. ``xguard`` stays thin
 because the guard and the gate fall together; as a thick-oxide device it could

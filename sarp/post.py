@@ -17,6 +17,8 @@ GATE_OFF = 0.5
 PAIR_SCHEMATIC = Path("spice/sarp_pair.spice")
 POWERED = 110e-9  # stress bench: the supply ramp ends at 100 ns
 SOURCES = ("v(sp)", "v(sn)")
+# stress bench: the step run's triggers and their delays after trk rises
+STEP_TRIGGERS = (("stepa", 0.0), ("stepb", 1e-9), ("stepc", 5e-9))
 STAIRCASE = [-FULL_SCALE + 2 * FULL_SCALE * k / 7 for k in range(8)]
 
 
@@ -186,7 +188,9 @@ def settling_figures(run):
     print_figure("track_error_uv", 1e6 * np.abs(track[[3, 7]]).max())
 
 
-def stress_figures(run):
+def front_end_parts(run):
+    """Kit devices and junctions of the front end in the run's netlist, with schematic names, and the
+    nodes that they read."""
     texts = [(run.folder / "run.sp").read_text(), (run.folder / "cells.spice").read_text()]
     names = stress.schematic_names(texts, stress.read_cells(PAIR_SCHEMATIC), "sarp_pair")
     devices = [device for device in stress.flatten(texts, names=names) if device.name.startswith("xdut.")]
@@ -194,42 +198,95 @@ def stress_figures(run):
                  if junction.name.startswith("xdut.")]
     if not devices:
         raise MeasurementError("no device of the front end found in the netlist")
-    node_names = stress.nodes(devices + junctions)
-    data = run.raw("stress.raw", node_names + ["topp", "topn", "hold", "xdut.rst"])
+    return devices, junctions, stress.nodes(devices + junctions)
+
+
+def device_stress(run, parts, raw_name, extra=()):
+    """Margins of every device of the front end over one raw file, and the waves behind them."""
+    devices, _, node_names = parts
+    data = run.raw(raw_name, node_names + list(extra))
     voltages = {name: data[name] for name in node_names}
     voltages["time"] = data["time"]
-    result = stress.margins(devices, voltages, run.vdd)
-    print_figure("lv_margin_mv", result.lv_margin_mv)
-    print_figure("hv_margin_mv", result.hv_margin_mv)
-    for label, entry in (("lv", result.lv), ("hv", result.hv)):
-        if entry is not None:
-            print(f"{label} worst: {entry.device.name} {entry.pair} {entry.largest:.4f} V "
-                  f"at {entry.time * 1e9:.2f} ns")
+    return stress.margins(devices, voltages, run.vdd), voltages, data
 
-    # The whole record, supply ramp included, and the part after the ramp,
-    # where the circuit runs at its supply
-    for figure, label, after in (("junction_forward_mv", "junction worst", None),
-                                 ("junction_operating_mv", "operating junction worst", POWERED)):
-        bias = stress.forward_bias(junctions, voltages, after)
-        worst = bias.worst
-        print_figure(figure, bias.forward_mv)
-        print(f"{label}: {worst.junction.name} {worst.junction.terminal} {worst.forward:.4f} V "
-              f"at {worst.time * 1e9:.2f} ns")
 
-    # The strong reset switch is on while rst is high, and only then does a top
-    # plate above VDD reach its gate-drain rating. Later in track and after smp
-    # falls the plate follows the input and stresses no device.
+def check_steps(data, vdd):
+    """Each trigger of the step run must rise once, at its delay after a rise of trk."""
+    time = data["time"]
+    trk_rises = samples.edges(time, data["xdut.trk"], vdd / 2, rising=True)
+    for name, delay in STEP_TRIGGERS:
+        try:
+            rises = samples.edges(time, data[name], 0.5, rising=True)
+        except MeasurementError as error:
+            raise MeasurementError(f"{name}: {error}") from None
+        if rises.size != 1 or data[name][-1] < 0.5:
+            raise MeasurementError(f"{name} rose {rises.size} times and ends at {data[name][-1]:.3g}, "
+                                   "not once and high")
+        before = trk_rises[trk_rises < rises[0]]
+        if before.size == 0 or not delay < rises[0] - before[-1] < delay + 0.2e-9:
+            raise MeasurementError(f"{name} rises at {rises[0]:.4g} s, not {delay * 1e9:g} ns after trk rises")
+
+
+def top_over(data, vdd):
+    """Highest top plate above VDD after the supply ramp while rst is high, and at any time."""
     time, top = data["time"], np.maximum(data["topp"], data["topn"])
     powered = time > POWERED
-    reset = powered & (data["xdut.rst"] > run.vdd / 2)
+    reset = powered & (data["xdut.rst"] > vdd / 2)
     if not reset.any():
         raise MeasurementError("rst never rises after the supply ramp")
-    print_figure("top_over_mv", 1e3 * (top[reset].max() - run.vdd))
-    print_figure("top_track_over_mv", 1e3 * (top[powered].max() - run.vdd))
-    held = powered & (data["hold"] > run.vdd / 2)
+    return top[reset].max() - vdd, top[powered].max() - vdd
+
+
+def print_junction(figure, label, bias):
+    worst = bias.worst
+    print_figure(figure, bias.forward_mv)
+    print(f"{label}: {worst.junction.name} {worst.junction.terminal} {worst.forward:.4f} V "
+          f"at {worst.time * 1e9:.2f} ns")
+
+
+def stress_figures(run):
+    parts = front_end_parts(run)
+    junctions = parts[1]
+    main, voltages, data = device_stress(run, parts, "stress.raw", ["topp", "topn", "hold", "xdut.rst"])
+    steps, step_voltages, step_data = device_stress(
+        run, parts, "stress_step.raw", ["topp", "topn", "xdut.trk", "xdut.rst"] + [name for name, _ in STEP_TRIGGERS])
+    check_steps(step_data, run.vdd)
+
+    # The rating rows hold over both runs
+    for rating in ("lv", "hv"):
+        margins = {label: getattr(result, f"{rating}_margin_mv") for label, result in (("main", main), ("step", steps))}
+        print_figure(f"{rating}_margin_mv", min(margins.values()))
+        for label, result in (("main", main), ("step", steps)):
+            entry = getattr(result, rating)
+            print_figure(f"{rating}_{label}_mv", margins[label])
+            print(f"{rating} worst, {label} run: {entry.device.name} {entry.pair} {entry.largest:.4f} V "
+                  f"at {entry.time * 1e9:.2f} ns")
+
+    # The junction and top-plate rows read the main run: the whole record,
+    # supply ramp included, and the part after the ramp, where the circuit
+    # runs at its supply
+    print_junction("junction_forward_mv", "junction worst", stress.forward_bias(junctions, voltages))
+    print_junction("junction_operating_mv", "operating junction worst",
+                   stress.forward_bias(junctions, voltages, POWERED))
+
+    # With the input stepping in hold only, a top plate above VDD reaches a
+    # device's rating only while rst holds the strong reset switch on. Later in
+    # track and after smp falls the plate follows the input and stresses no
+    # device.
+    reset, powered = top_over(data, run.vdd)
+    print_figure("top_over_mv", 1e3 * reset)
+    print_figure("top_track_over_mv", 1e3 * powered)
+    held = (data["time"] > POWERED) & (data["hold"] > run.vdd / 2)
     if not held.any():
         raise MeasurementError("no hold phase after the supply ramp")
     print_figure("top_hold_min", np.minimum(data["topp"], data["topn"])[held].min())
+
+    # The same readings of the step run, printed beside the rows
+    print_junction("step_junction_mv", "step run junction worst",
+                   stress.forward_bias(junctions, step_voltages, POWERED))
+    reset, powered = top_over(step_data, run.vdd)
+    print_figure("step_top_over_mv", 1e3 * reset)
+    print_figure("step_top_track_over_mv", 1e3 * powered)
 
 
 def noise_figures(run):

@@ -223,9 +223,25 @@ class StressRun:
         self.waves["xdut.xpair.xbsp_pmid"][80] = 1.7
         self.waves["xdut.xpair.xbsp_pmid"][300] = 1.5
 
+        self.steps = self.step_waves(self.waves)
+
+    @staticmethod
+    def step_waves(waves, delays=None):
+        """The same nodes on the step run's record: trk rises every 20 ns from 140 ns, rst is high for
+        4 ns from 1 ns before, and each trigger rises once, at its delay after trk in its own period."""
+        time = np.linspace(0.0, 300e-9, 30001)
+        steps = {name: np.interp(time, waves["time"], wave) for name, wave in waves.items() if name != "time"}
+        steps["time"] = time
+        steps["xdut.trk"] = pulses(time, [(140e-9 + 20e-9 * k, 148e-9 + 20e-9 * k) for k in range(8)], 1.2)
+        steps["xdut.rst"] = pulses(time, [(139e-9 + 20e-9 * k, 143e-9 + 20e-9 * k) for k in range(8)], 1.2)
+        for (name, delay), start in zip(post.STEP_TRIGGERS, (160e-9, 180e-9, 200e-9)):
+            delay = (delays or {}).get(name, delay)
+            steps[name] = pulses(time, [(start + delay + 10e-12, 400e-9)], 1.0)
+        return steps
+
     def raw(self, name, vectors):
-        assert name == "stress.raw"
-        return {vector: self.waves[vector] for vector in ["time", *vectors]}
+        waves = {"stress.raw": self.waves, "stress_step.raw": self.steps}[name]
+        return {vector: waves[vector] for vector in ["time", *vectors]}
 
 
 def stress_folder(tmp_path, cells=STRESS_CELLS):
@@ -238,22 +254,69 @@ def stress_folder(tmp_path, cells=STRESS_CELLS):
 
 def test_stress_names_schematic_devices(monkeypatch, tmp_path, capsys):
     monkeypatch.chdir(stress_folder(tmp_path))
-    post.stress_figures(StressRun(tmp_path))
+    run = StressRun(tmp_path)
+    # In the step run xlift's gate goes 0.1 V further from its source (the worst lv device is in the
+    # step run, the worst hv one in the main run), pmid 0.15 V above xprot's well and a top plate 50 mV
+    # above VDD
+    step_time = run.steps["time"]
+    run.steps["xdut.xpair.xbsp_lift"][step_time > 250e-9] = -0.3
+    run.steps["xdut.xpair.xbsp_pmid"][:] = 1.2
+    run.steps["xdut.xpair.xbsp_pmid"][np.argmin(abs(step_time - 250e-9))] = 1.35
+    run.steps["topp"][step_time > 141e-9] = 1.25
+    post.stress_figures(run)
     lines = capsys.readouterr().out.splitlines()
-    assert lines[:9] == [
-        "lv_margin_mv = -100",
+    assert lines == [
+        "lv_margin_mv = -200",
+        "lv_main_mv = -100",
+        "lv worst, main run: xdut.xpair.xbsp.xlift vgs 1.4000 V at 100.00 ns",
+        "lv_step_mv = -200",
+        "lv worst, step run: xdut.xpair.xbsp.xlift vgs 1.5000 V at 250.01 ns",
         "hv_margin_mv = 1300",
-        "lv worst: xdut.xpair.xbsp.xlift vgs 1.4000 V at 100.00 ns",
-        "hv worst: xdut.xpair.xbsp.xprot vgs 2.0000 V at 200.00 ns",
+        "hv_main_mv = 1300",
+        "hv worst, main run: xdut.xpair.xbsp.xprot vgs 2.0000 V at 200.00 ns",
+        "hv_step_mv = 1500",
+        "hv worst, step run: xdut.xpair.xbsp.xprot vgs 1.8000 V at 200.00 ns",
         "junction_forward_mv = 500",
         "junction worst: xdut.xpair.xbsp.xprot s 0.5000 V at 80.00 ns",
         "junction_operating_mv = 300",
         "operating junction worst: xdut.xpair.xbsp.xprot s 0.3000 V at 300.00 ns",
         "top_over_mv = -600",
+        "top_track_over_mv = -600",
+        "top_hold_min = 0.6",
+        "step_junction_mv = 150",
+        "step run junction worst: xdut.xpair.xbsp.xprot s 0.1500 V at 250.00 ns",
+        "step_top_over_mv = 50",
+        "step_top_track_over_mv = 50",
     ]
+
+
+@pytest.mark.parametrize("name, delay", [("stepa", 2e-9), ("stepb", 0.0), ("stepc", 1e-9)])
+def test_stress_refuses_a_step_off_its_instant(monkeypatch, tmp_path, name, delay):
+    monkeypatch.chdir(stress_folder(tmp_path))
+    run = StressRun(tmp_path)
+    run.steps = run.step_waves(run.waves, {name: delay})
+    with pytest.raises(MeasurementError, match=f"{name} rises at"):
+        post.stress_figures(run)
+
+
+def test_stress_refuses_a_trigger_that_never_fired(monkeypatch, tmp_path):
+    monkeypatch.chdir(stress_folder(tmp_path))
+    run = StressRun(tmp_path)
+    run.steps["stepc"][:] = 0.0
+    with pytest.raises(MeasurementError, match="stepc: wave never rises"):
+        post.stress_figures(run)
+
+
+def test_stress_refuses_a_trigger_that_fired_twice(monkeypatch, tmp_path):
+    monkeypatch.chdir(stress_folder(tmp_path))
+    run = StressRun(tmp_path)
+    run.steps["stepb"][run.steps["time"] > 260e-9] = 0.0
+    with pytest.raises(MeasurementError, match="stepb rose 1 times and ends at 0"):
+        post.stress_figures(run)
 
 
 def test_stress_without_pair_fails(monkeypatch, tmp_path):
     monkeypatch.chdir(stress_folder(tmp_path, STRESS_CELLS.replace("sarp_pair", "other_pair")))
     with pytest.raises(MeasurementError, match="sarp_pair"):
         post.stress_figures(StressRun(tmp_path))
+
