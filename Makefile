@@ -2,7 +2,7 @@ PYTHON := python3
 TABLES_BUILD := build/tables
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN ?= build/signoff/sarp
-RUN_NAME ?= R7
+RUN_NAME ?= R11
 
 .PHONY: check test signoff benches layout layout-plot tables clean-tables rules crossings fault-model model-sweeps \
 	datasheet-rows plots

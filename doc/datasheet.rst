@@ -13,13 +13,14 @@ tells the CDAC when the bottom plates are its own. The front end is built for
 1.08 to 1.32 V and -40 to 125 C.
 
 Every figure in this datasheet names the run that made it and what was
-simulated. Run R7 is ``signoff run signoff/sarp.toml``, which ended in
-``SIGNOFF OPEN``. "Pair extracted" means that both sides' bootstrapped and
-top-plate switches (``sarp_pair``) were simulated from their layout extraction,
-capacitance only, inside the whole front end, while the phase generator and the
-arrays stayed schematics with estimated wire loads. "Schematic" means that no
-extracted layout took part. That is the case for the phase generator's own
-benches and for the noise bench, which uses both sides' blocks as schematics.
+simulated. Run R11 is ``signoff run signoff/sarp.toml`` at the five corners
+below, which ended in ``SIGNOFF OPEN``. "Pair extracted" means that both
+sides' bootstrapped and top-plate switches (``sarp_pair``) were simulated from
+their layout extraction, capacitance only, inside the whole front end, while
+the phase generator and the arrays stayed schematics with estimated wire
+loads. "Schematic" means that no extracted layout took part. That is the case
+for the phase generator's own benches and for the noise bench, which uses both
+sides' blocks as schematics.
 
 Block diagram
 -------------
@@ -97,6 +98,8 @@ Operating conditions
      - Value
    * - Supply, VDD
      - 1.08 to 1.32 V, 1.2 V typical
+   * - Supply ramp, from 0 V
+     - 100 ns or longer
    * - Temperature
      - -40 to 125 C
    * - Differential input, full scale
@@ -114,11 +117,19 @@ Operating conditions
      - a 100 ohm transmission gate of kit transistors on each plate,
        switched by ``hold``
 
-Every sign-off run checks the four corners below. The function, stress,
+The stress bench ramps the supply from 0 V in 100 ns, once with the clock
+running and once with it held low until 50 ns after the ramp, and every
+device keeps its rating through both ramps (run R11). Faster ramps are not
+covered. A 10 ns ramp with the clock's first rise at 5 ns or 10 ns kept every
+device within its rating at slow_cold and typical (run S5, the stress bench's
+first 60 ns on a copy with the ramp changed, pair extracted), but no other
+phase of the clock against a fast ramp has been run.
+
+Every sign-off run checks the five corners below. The function, stress,
 noise, cdac and phase benches were also run once at six crossings of the
-supply, temperature and process ranges, slow_cold among them (run X2, the
-record "Crossings of the specification's ranges"), and every row but
-``lv_stress`` was met there.
+supply, temperature and process ranges (run X2, the record "Crossings of the
+specification's ranges"), on the circuit before the release was redesigned.
+The present circuit has not been run at the crossings.
 
 .. list-table:: Corners of the sign-off
    :header-rows: 1
@@ -148,33 +159,45 @@ record "Crossings of the specification's ranges"), and every row but
      - 1.08
      - -40
      - wcs
+   * - fast_hot
+     - ff
+     - 1.08
+     - 125
+     - bcs
 
 The vgs bench ramps each leg from VSS to VDD, and over that whole range the
-main switch keeps at least 0.859 VDD of gate drive (fast, run R7, pair
+main switch keeps at least 0.891 VDD of gate drive (fast_hot, run R11, pair
 extracted). The linearity and SFDR figures are given for the 2.0 Vpp full
 scale only.
 
 A 100 MHz clock has been simulated at the typical corner only, for the
-``sfdr_100`` stretch row. At that rate the phases bench (run R7, schematic)
+``sfdr_100`` stretch row. At that rate the phases bench (run R11, schematic)
 releases the strong top-plate switch only 0.80 ns before the sampling edge at
-typical, against the 2 ns that ``phase_rst`` asks at 50 MHz, and 0.30 ns after
-it at slow and slow_cold.
+typical and 0.30 ns before it at fast_hot, against the 2 ns that
+``phase_rst`` asks at 50 MHz, and 0.30 ns after it at slow and slow_cold.
 
-The input must move in track only as a band-limited signal. Every bench that
-steps its input does so in hold, because a step in track adds the plate's lag
-to VDD across the main switch, and no bench has checked such a step. The
-fastest input that the benches apply in track, and through hold as well, is a
-full-scale sine near Nyquist, which slews up to 77 mV/ns on each leg at
-50 MS/s. In hold it leaves a held ripple of -86.3 dB of the input at slow,
-the worst corner (``feedthrough``, run R7, pair extracted). The function and
-settling benches step their input with 100 ps edges 1.5 ns before the clock's
-rising edge, after the held value has been read. The stress bench steps each
-leg from rail to rail in 100 ps, 3 ns before the clock's rising edge, and the
-cdac bench changes its input in the middle of the bit trials, but neither
-reads a held value. An input step inside the read once moved the held value
-by about 200 uV at slow (the note "Settling read across the input step", on
-the schematic of an earlier circuit). The accuracy of a conversion has not
-been characterized for any input faster than the sine.
+In track each input leg may move by at most 1 V in 6 ns. Full-scale steps with
+6 ns edges, as ``trk`` rises and 1 ns and 5 ns into track, keep every
+thin-oxide device within its rating at every corner, by at least 14.1 mV, and
+every junction within 264 mV of forward bias (run S4 of the note "Full-scale
+input steps in track", pair extracted). A faster full-scale step in track
+overstresses the switch. With 100 ps edges, 5 ns into track, the falling
+side's input transmission gate and main switch go 348 to 443 mV past VDD+0.1
+V, and the top plates rise 0.44 to 0.55 V above VDD, which forward biases the
+drains of the reset switches (run S1 of the same note), so ``lv_stress`` stays
+open for it. In hold the input may step in 100 ps. The stress bench steps each
+leg from rail to rail in 100 ps, 3 ns before the clock's rising edge, and
+keeps every device within its rating. The fastest input that the benches apply
+through a whole period is a full-scale sine near Nyquist, which slews up to 77
+mV/ns on each leg at 50 MS/s. In hold it leaves a held ripple of -86.3 dB of
+the input at slow, the worst corner (``feedthrough``, run R11, pair
+extracted). The function and settling benches step their input with 100 ps
+edges 1.5 ns before the clock's rising edge, after the held value has been
+read, and the cdac bench changes its input in the middle of the bit trials
+without reading a held value. An input step inside the read once moved the
+held value by about 200 uV at slow (the note "Settling read across the input
+step", on the schematic of an earlier circuit). The accuracy of a conversion
+has not been characterized for any input faster than the sine.
 
 Phases
 ------
@@ -210,10 +233,10 @@ stages later, once both main gates are below 0.5 V.
 .. figure:: plots/phases.png
 
    Phases over two clock periods at typical, from the phases bench.
-   Schematic, run R7, plotted by ``tools/plot_phases.py``.
+   Schematic, run R11, plotted by ``tools/plot_phases.py``.
 
 The diagram is not to scale. The times below are at typical from the rising
-edge of ``smp``, computed from the intervals of the phases bench in run R7
+edge of ``smp``, computed from the intervals of the phases bench in run R11
 (schematic).
 
 .. list-table:: Events of one period at typical
@@ -262,7 +285,7 @@ edge of ``smp``, computed from the intervals of the phases bench in run R7
      - the next clock rise, ``hld`` and ``hold`` fall
      - 20.00, 20.24, 20.30
 
-.. list-table:: Phase intervals at each corner, phases bench, run R7, schematic
+.. list-table:: Phase intervals at each corner, phases bench, run R11, schematic
    :header-rows: 1
 
    * - Interval
@@ -270,96 +293,112 @@ edge of ``smp``, computed from the intervals of the phases bench in run R7
      - slow
      - fast
      - slow_cold
+     - fast_hot
      - Row and limit
    * - ``hold`` low to ``rst`` high (ps)
      - 159.1
      - 251.6
      - 104.8
      - 259.3
+     - 155.7
      -
    * - ``hold`` low to ``pre`` high (ps)
      - 219.9
      - 351.3
      - 145.9
      - 363.6
+     - 219.5
      - ``phase_hold_pre``, at least 100
    * - precharge, ``pre`` high (ns)
      - 1.390
      - 2.379
      - 0.896
      - 1.944
+     - 1.556
      -
    * - ``pre`` low to ``trk`` high (ps)
      - 178.7
      - 312.1
      - 121.0
      - 229.2
+     - 221.5
      - ``phase_pre_trk``, at least 100
    * - ``trk`` high to ``rst`` low (ns)
      - 2.113
      - 3.641
      - 1.366
      - 2.930
+     - 2.396
      -
    * - ``rst`` low to ``smp`` low (ns)
      - 5.802
      - 2.845
      - 7.271
      - 4.069
+     - 5.297
      - ``phase_rst``, at least 2
    * - track, ``trk`` high (ns)
      - 8.189
      - 6.920
      - 8.817
      - 7.433
+     - 7.968
      -
    * - ``smp`` low to ``trk`` low, the sampling lead (ps)
      - 273.8
      - 434.3
      - 180.7
      - 434.1
+     - 274.6
      - ``phase_lead``, 150 to 600
    * - ``trk`` low to ``hld`` high (ps)
      - 189.2
      - 315.9
      - 129.0
      - 269.4
+     - 212.2
      - ``phase_trk_hld``, at least 100
    * - ``hld`` high to ``hold`` high (ps)
      - 702.9
      - 1189.7
      - 460.9
      - 980.4
+     - 800.8
      -
    * - ``smp`` low to ``hold`` high (ns)
      - 1.166
      - 1.940
      - 0.771
      - 1.684
+     - 1.288
      -
    * - hold window, ``hold`` high (ns)
      - 9.130
      - 8.532
      - 9.430
      - 8.780
+     - 9.022
      - ``phase_hold``, at least 8.5
    * - slowest 20 to 80 % edge of any phase (ps)
      - 75.3
      - 117.2
      - 52.3
      - 108.1
+     - 82.2
      -
    * - largest skew of a phase against its inverse (ps)
      - 17.5
      - 24.2
      - 12.7
      - 19.6
+     - 19.4
      -
    * - phase generator power (uW)
      - 49.2
      - 38.3
      - 62.6
      - 38.0
+     - 42.7
      - ``phase_power``, at most 50, typical only
 
 The lines from ``hold`` low to ``rst`` high and from ``smp`` low to ``hold``
@@ -374,8 +413,8 @@ The bottom plates belong to the CDAC exactly while ``hold`` is high. Every
 figure in this datasheet assumes the sequence below, which is what the benches
 apply through their CDAC stand-in.
 
-#. ``hold`` rises through 0.1 VDD at least 112.6 ps after both main gates
-   have fallen below 0.5 V (``hold_gap``, slow_cold). The CDAC must not drive a
+#. ``hold`` rises through 0.1 VDD at least 116.1 ps after both main gates
+   have fallen below 0.5 V (``hold_gap``, fast). The CDAC must not drive a
    bottom plate before ``hold`` rises, because the main switch may still be on.
 #. Both bottom plates start at VSS when ``hold`` rises. With both plates at VSS
    the held differential top-plate voltage (``topp`` - ``topn``) is the
@@ -398,13 +437,16 @@ apply through their CDAC stand-in.
 
 The top plates are pulled to VDD from the clock's rising edge. While the
 strong switch is on, the surge of the bottom plate from its held level to the
-new input lifts a top plate by at most 29.9 mV above VDD (``top_over``, fast).
+new input lifts a top plate by at most 47.4 mV above VDD (``top_over``, fast).
 Once the strong switch is off, the weak switch alone ties the plates to VDD
 until the sampling edge, and from then on they follow their bottom plates.
-Over the whole stress bench after power-up no top plate rose more than
-86.8 mV above VDD (slow), which the comparator's input devices see as well.
+Over the stress bench's first run after power-up, with every input step in
+hold, no top plate rose more than 96.1 mV above VDD (slow), which the
+comparator's input devices see as well. A full-scale 100 ps step late in
+track lifts them 0.44 to 0.55 V above VDD (the stress bench's second run),
+which is why such a step is not allowed in track.
 
-.. list-table:: Interface figures at each corner, run R7, pair extracted
+.. list-table:: Interface figures at each corner, run R11, pair extracted
    :header-rows: 1
 
    * - Figure
@@ -412,59 +454,68 @@ Over the whole stress bench after power-up no top plate rose more than
      - slow
      - fast
      - slow_cold
+     - fast_hot
      - Bench
    * - both gates below 0.5 V to ``hold`` high (ps)
-     - 210.6
-     - 324.2
-     - 161.6
-     - 112.6
+     - 171.9
+     - 312.6
+     - 116.1
+     - 159.5
+     - 247.2
      - function (``hold_gap``)
    * - gain, held differential top plate over differential input
-     - -0.9327
+     - -0.9328
      - -0.9373
-     - -0.9265
-     - -0.9378
+     - -0.9267
+     - -0.9379
+     - -0.9229
      - function
    * - offset of the held differential top plate (mV)
-     - 0.190
-     - 0.153
-     - 0.237
-     - 0.149
+     - 0.036
+     - 0.026
+     - 0.051
+     - 0.021
+     - 0.037
      - function
    * - highest top plate during the bit trials (V)
-     - 1.141
-     - 1.053
-     - 1.236
+     - 1.146
+     - 1.054
+     - 1.246
      - 1.051
+     - 1.056
      - cdac
    * - its margin below VDD (mV)
-     - 59.2
-     - 27.5
-     - 84.2
-     - 28.7
+     - 54.1
+     - 26.1
+     - 73.9
+     - 28.8
+     - 24.5
      - cdac (``cdac_top``)
    * - least top plate in hold (mV)
-     - 72.0
-     - 60.2
-     - 87.6
-     - 58.5
+     - 72.2
+     - 60.4
+     - 87.8
+     - 58.7
+     - 81.0
      - stress
    * - top plate above VDD while ``rst`` is high (mV)
-     - 27.2
-     - 23.1
-     - 29.9
-     - 19.4
+     - 43.3
+     - 37.1
+     - 47.4
+     - 27.9
+     - 33.7
      - stress (``top_over``)
    * - top plate above VDD at any time after power-up (mV)
-     - 61.4
-     - 86.8
-     - 46.4
-     - 83.9
-     - stress
+     - 64.8
+     - 96.1
+     - 48.2
+     - 91.8
+     - 60.9
+     - stress, first run
 
 The power rows count the ``vdd`` pin only. The benches feed the comparator
 stand-in and the CDAC stand-in from a supply of their own, so their currents
-are not part of the 100.6 uW at typical.
+are not part of the 105.4 uW at typical.
 
 Results
 -------
@@ -480,31 +531,38 @@ and the noise at 125 C.
 
 .. include:: datasheet_rows.rst
 
-``lv_stress`` is not met at any corner. At the release, the bottom of the
-bootstrap capacitor is dragged about 0.2 V below VSS while the gate is pulled
-down, which puts ``xcbd``, ``xtglp`` and ``xtgbp`` up to 123.7 mV past their
-rating at fast. Three recorded attempts either kept the drag or cost the hold
-gap at slow_cold (the note "CB's bottom dragged below VSS at release, pair
-extracted"), and the row stands in ``signoff/pending``. The thick-oxide
-devices keep at least 917 mV of margin (``hv_stress``).
+``lv_stress`` counts both runs of the stress bench and is not met at any
+corner, because of the second run's full-scale 100 ps steps in track. Its
+figure is that of the step 5 ns into track, which takes ``xtgbn`` of the
+falling side 348.3 mV (fast) to 442.9 mV (slow) past its rating. Three
+recorded attempts did not meet it (the note "Full-scale input steps in
+track"), the row stands in ``signoff/pending``, and in track the input may
+move at most 1 V in 6 ns (see Operating conditions). The first run, with
+every input step in hold, keeps every thin-oxide device at least 14.1 mV
+within its rating (``lv_stress_main``, slow_cold). The thick-oxide devices
+keep at least 781.6 mV of margin over both runs (``hv_stress``, fast).
+``junction_forward`` misses only during the supply ramp, when the n-well on
+CB's top lags VDD by up to 0.78 V (the note "Well on CB's top behind VDD
+during the supply ramp"), and ``junction_operating`` holds the same
+junctions within 148 mV from the end of the ramp on.
 
 Both stretch rows are met. Hold-mode feedthrough is -86.3 dB or lower at
-every corner, and SFDR at 100 MS/s is 75.3 dB at typical, the only corner
+every corner, and SFDR at 100 MS/s is 74.7 dB at typical, the only corner
 simulated at that rate (see Operating conditions).
 
 .. figure:: plots/sfdr_spectrum.png
 
-   Spectrum of the 64 held samples of the sfdr bench at slow, its worst
+   Spectrum of the 64 held samples of the sfdr bench at fast_hot, its worst
    corner, with a full-scale input at 31/64 of the sample rate. The largest
-   spur is the third harmonic, 76.9 dB below the fundamental at the bench's
-   20 ps step (76.1 dB at 10 ps, run R6). Pair extracted,
-   run R7, plotted by ``tools/plot_spectrum.py``.
+   spur is the third harmonic, 74.5 dB below the fundamental at the bench's
+   20 ps step. Pair extracted, run R11, plotted by
+   ``tools/plot_spectrum.py``.
 
 .. figure:: plots/pedestal_seeds.png
 
    Differential held pedestal of the 30 mismatch seeds of the pedestal bench
-   at typical, with the input at +0.9 of full scale. Mean 148 uV, sigma
-   60 uV. Pair extracted, run R7, plotted by ``tools/plot_pedestal.py``.
+   at typical, with the input at +0.9 of full scale. Mean 55 uV, sigma
+   67 uV. Pair extracted, run R11, plotted by ``tools/plot_pedestal.py``.
 
 The pedestal's mean is not mismatch but a systematic difference between the
 two sides of the extracted pair, and most of its spread comes from the weak
@@ -590,47 +648,40 @@ sine at 31/64 of 50 MS/s, 64 samples after two periods), runs the sfdr
 bench's deck on the transistors in the same command, and prints both SFDRs,
 their difference and every fitted parameter.
 
-.. list-table:: Model against transistors on the sfdr stimulus, runs R7 and R6
+.. list-table:: Model against transistors on the sfdr stimulus, run R11
    :header-rows: 1
 
    * - Corner
      - Model SFDR (dB)
-     - Transistor SFDR (dB), 20 ps step, run R7
-     - Difference (dB), ``model_agreement`` at most 3, run R7
-     - Transistor SFDR (dB), 10 ps step, run R6
-     - Difference (dB), run R6
+     - Transistor SFDR (dB), pair extracted
+     - Difference (dB), ``model_agreement`` at most 3
    * - typical
-     - 86.37
-     - 85.16
-     - 1.21
-     - 84.80
-     - 1.57
+     - 86.11
+     - 84.51
+     - 1.61
    * - slow
-     - 75.75
-     - 76.85
-     - 1.10
-     - 76.13
-     - 0.38
+     - 79.50
+     - 77.63
+     - 1.86
    * - fast
-     - 81.95
-     - 82.23
-     - 0.28
-     - 82.63
-     - 0.68
+     - 83.04
+     - 82.27
+     - 0.78
    * - slow_cold
-     - 78.55
-     - 78.73
-     - 0.18
-     - 78.21
-     - 0.34
+     - 76.24
+     - 76.50
+     - 0.26
+   * - fast_hot
+     - 72.09
+     - 74.49
+     - 2.40
 
-The model's figures are the same in both runs, which fitted it alike. The
-sign-off's transistor runs use a 20 ps maximum step, whose numerical error
-moves the SFDR by up to 0.7 dB. Run R6 made them at 10 ps, where they hold
-within 0.01 dB of 5 ps (note "SFDR moved with the time step"), and the model
-agrees with those within 1.6 dB as well.
+The sign-off's transistor runs use a 20 ps maximum step, whose numerical
+error moved the SFDR by up to 0.7 dB on an earlier circuit, where a 10 ps
+step held within 0.01 dB of 5 ps (note "SFDR moved with the time step"). The
+worst difference is at fast_hot, where the model reads 2.40 dB low.
 
-.. list-table:: Fitted parameters at each corner, model bench, run R7 (transistors, pair extracted)
+.. list-table:: Fitted parameters at each corner, model bench, run R11 (transistors, pair extracted)
    :header-rows: 1
 
    * - Parameter
@@ -638,55 +689,71 @@ agrees with those within 1.6 dB as well.
      - slow
      - fast
      - slow_cold
+     - fast_hot
    * - Final VGS at Vin = VDD (VDD)
-     - 0.877
-     - 0.889
-     - 0.864
-     - 0.883
+     - 0.904
+     - 0.913
+     - 0.895
+     - 0.916
+     - 0.893
    * - On-resistance at VDD/2 (ohm)
-     - 36.9
-     - 56.2
-     - 28.5
-     - 50.5
+     - 35.0
+     - 53.2
+     - 27.1
+     - 45.6
+     - 46.0
    * - On-resistance at VDD (ohm)
-     - 48.2
-     - 74.1
-     - 36.3
-     - 73.5
+     - 44.6
+     - 68.7
+     - 33.7
+     - 64.0
+     - 56.6
    * - Attenuation k at u = 0
      - 0.9337
-     - 0.9383
+     - 0.9382
      - 0.9275
      - 0.9389
+     - 0.9265
    * - tau at VDD/2 (ns)
-     - 0.70
-     - 1.26
-     - 0.45
-     - 0.65
+     - 0.64
+     - 1.12
+     - 0.42
+     - 0.69
+     - 0.91
    * - tau_ramp at VDD/2 (ns)
-     - 0.43
-     - 0.92
-     - 0.27
-     - 0.41
+     - 0.40
+     - 0.68
+     - 0.26
+     - 0.39
+     - 0.58
    * - eta
-     - 0.916
-     - 0.930
-     - 0.904
-     - 0.965
+     - 1.132
+     - 1.109
+     - 1.122
+     - 1.239
+     - 1.064
    * - Cs (pF)
      - 0.999
      - 1.098
      - 0.901
      - 1.097
+     - 0.901
    * - Top-plate path to VDD (ohm)
-     - 615
-     - 747
-     - 532
+     - 616
+     - 746
+     - 533
      - 695
+     - 568
+   * - Strong reset path to VDD (ohm)
+     - 31.9
+     - 45.2
+     - 21.7
+     - 39.5
+     - 30.5
 
 Each model run folder of a sign-off holds the fit as ``sarp_parameters.svh``,
 which the testbench includes, and as ``model_parameters.json``. A run of the
-model at one corner, for example with the fit of run R7 at slow:
+model at one corner, for example with the fit of run R11 at slow:
 
 .. code-block:: text
 
@@ -706,30 +773,30 @@ corners.
 
    Main-switch on-resistance and VGS at the sampling instant against the
    input at each corner, from the model bench's ramp and switch sweep.
-   Transistors, pair extracted, run R7, plotted by ``tools/plot_switch.py``.
+   Transistors, pair extracted, run R11, plotted by ``tools/plot_switch.py``.
 
 Records too long for the sign-off use the model. ``make model-sweeps`` runs
 4096-point records against input frequency up to Nyquist and against
 amplitude at each corner, with the fits of a sign-off run. The record "Model
-SFDR sweeps" holds its table, failures too. At slow the model falls to
+SFDR sweeps" holds its table, failures too, from the fits of run R6 on the
+circuit before the bootstrap redesign. There, at slow, the model fell to
 68.4 dB at 1 MHz, which the transistors' static linearity (35 uV at slow)
-does not support: the model's gate rises too late early in track, so its
+did not support: the model's gate rises too late early in track, so its
 bottom plate is not quite settled at a slow input (note "Model too
 pessimistic at low input frequencies at slow"). Its slow curve below about
-20 MHz is pessimistic, and the other corners and the region near Nyquist
-stand.
+20 MHz was pessimistic.
 
 .. figure:: plots/model_sfdr_vs_frequency.png
 
    SFDR of the model against input frequency at full scale, 4096-point
-   records. Model, with the fits of run R6, which are those of run R7 as
-   well, plotted by
-   ``tools/model_sweeps.py``.
+   records. Model, with the fits of run R6 on the circuit before the
+   bootstrap redesign, plotted by ``tools/model_sweeps.py``. The sweeps have
+   not been run with the fits of run R11.
 
-The planted fault ``fault_cb_one_unit`` builds CB of one unit in place of ten
-in both the netlist and the layout script. The sign-off catches it by the
-settling row at slow (24.0 mV against 200 uV, run R7), and
-``make fault-model`` shows that the model moves with it. Fitted in a patched copy at typical, the final
-VGS at Vin = VDD falls from 0.877 VDD as built (the fit of run R6) to
-0.486 VDD, and the model's SFDR from 86.4 dB to 45.4 dB (model, pair
-extracted, ``python3 tests/fault_cb_model.py --run build/r6``).
+The planted fault ``fault_cb_one_unit`` builds CB of one unit in place of
+eighteen in both the netlist and the layout script. The sign-off catches it by
+the settling row at slow (11.8 mV against 200 uV, run R11), and ``make
+fault-model`` shows that the model moves with it. Fitted in a patched copy at
+typical, the final VGS at Vin = VDD falls from 0.904 VDD as built (the fit of
+run R11) to 0.473 VDD, and the model's SFDR from 86.1 dB to 45.5 dB (model,
+pair extracted, ``make fault-model`` against run R11).

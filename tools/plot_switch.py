@@ -19,7 +19,7 @@ from sarp import MeasurementError, model  # noqa: E402
 from sarp.model_bench import SWEEP_VDS, SWEEP_VGS  # noqa: E402
 from sarp.post import Run  # noqa: E402
 
-CORNERS = ("typical", "slow", "fast", "slow_cold")
+CORNERS = ("typical", "slow", "fast", "slow_cold", "fast_hot")
 
 
 def corner_curves(folder):

@@ -24,36 +24,40 @@ inn --25 ohm-->|--> sarp_bootstrap (N) --> botn ==sarp_caparray== topn <-- sarp_
 
 This is the short version: the datasheet (`doc/datasheet.rst`) gives every
 row at every corner, the interface and the model. Every figure of the front
-end below comes from one `signoff run
-signoff/sarp.toml` (run R7 below) with the matched pair (`sarp_pair`)
-**extracted** from its layout, capacitance only, inside the whole front end.
-The phase generator and the arrays stay **schematics** with estimated wire
-loads, so signoff prints such rows as "on the schematic". The phase rows
-(`phase_*`) come from the phase generator's own bench and are **schematic**
-figures. "Worst" is the worst corner of the run. Rows not met are listed in
-`signoff/pending` with their reason, and the run ends in `SIGNOFF OPEN`
-because every failure there is on that list.
+end below comes from one `signoff run signoff/sarp.toml` (run R11 below) at
+five corners, with the matched pair (`sarp_pair`) **extracted** from its
+layout, capacitance only, inside the whole front end, and the junctions of
+its floating n-wells added from the drawn shapes. The phase generator and the
+arrays stay **schematics** with estimated wire loads, so signoff prints such
+rows as "on the schematic". The phase rows (`phase_*`) come from the phase
+generator's own bench and are **schematic** figures. "Worst" is the worst
+corner of the run. Rows not met are listed in `signoff/pending` with their
+reason, and the run ends in `SIGNOFF OPEN` because every failure there is on
+that list.
 
 | Row | Limit | Typical | Worst (corner) | From | Status |
 |---|---|---|---|---|---|
-| function_typical | at most 1000 uV | 36.6 uV | 36.6 uV (typical only) | pair extracted | met |
-| function | at most 1000 uV | 36.6 uV | 107.8 uV (fast) | pair extracted | met |
-| startup | at most 3 cycles | 0 | 0 (every corner) | pair extracted | met |
-| sfdr | at least 66 dB | 85.2 dB | 76.9 dB (slow); 76.1 dB at a 10 ps step (run R6) | pair extracted | met |
-| vgs_track | at least 0.85 VDD | 0.873 VDD | 0.859 VDD (fast) | pair extracted | met |
-| settling | at most 200 uV, slow corner | | 1.4 uV (slow); end-of-track error 22.7 uV | pair extracted | met |
-| lv_stress | at least 0 mV | -79.9 mV | -123.7 mV (fast) | pair extracted | pending |
-| hv_stress | at least 0 mV | 1110 mV | 917 mV (fast) | pair extracted | met |
-| noise (an estimate from .noise) | at most 125 uV at 125 C | 111.7 uV | 116.2 uV (fast) | schematic (both sides' blocks) | met |
-| pedestal | within 1000 uV, 3 sigma about the mean | -33 to 329 uV over 30 seeds (mean 148, sigma 60) | | pair extracted | met |
-| power | at most 250 uW, typical | 100.6 uW | | pair extracted | met |
-| model_agreement | at most 3 dB | 1.21 dB (model 86.4, transistors 85.2 dB) | 1.21 dB (typical) | model against pair extracted | met |
+| function_typical | at most 1000 uV | 36.2 uV | 36.2 uV (typical only) | pair extracted | met |
+| function | at most 1000 uV | 36.2 uV | 326.5 uV (fast_hot) | pair extracted | 1.6 min |
+| startup | at most 3 cycles | 0 | 0 (every corner) | pair extracted | 1.3 min |
+| sfdr | at least 66 dB | 84.5 dB | 74.5 dB (fast_hot) | pair extracted | 7.1 min |
+| vgs_track | at least 0.85 VDD | 0.904 VDD | 0.891 VDD (fast_hot) | pair extracted | met |
+| settling | at most 200 uV, slow corner | | 0.7 uV (slow) | pair extracted | 1.1 min |
+| lv_stress | at least 0 mV | -402.4 mV | -442.9 mV (slow) | pair extracted | pending |
+| hv_stress | at least 0 mV | 1003 mV | 781.6 mV (fast) | pair extracted | met |
+| noise (an estimate from .noise) | at most 125 uV at 125 C | 111.7 uV | 117.5 uV (fast_hot) | schematic (both sides' blocks) | met |
+| pedestal | within 1000 uV, 3 sigma about the mean | -96 to 202 uV over 30 seeds (mean 55, sigma 67) | | pair extracted | 24 to 29 s a seed, 30 seeds |
+| power | at most 250 uW, typical | 105.4 uW | | pair extracted | 1.0 min (typical) |
+| model_agreement | at most 3 dB | 1.61 dB (model 86.1, transistors 84.5 dB) | 2.40 dB (fast_hot) | model against pair extracted | met |
 | feedthrough (stretch) | at most -66 dB | -89.9 dB | -86.3 dB (slow) | pair extracted | met |
-| sfdr_100 (stretch) | at least 72 dB, typical | 75.3 dB | | pair extracted | met |
-| cdac_top (project) | at least 0 mV | 59.2 mV | 27.5 mV (slow) | pair extracted | met |
-| hold_gap (project) | at least 100 ps | 210.6 ps | 112.6 ps (slow_cold) | pair extracted | met |
-| cb_bottom_pre (project) | at most 50 mV | 3.5 mV | 4.6 mV (fast) | pair extracted | met |
-| top_over (project) | at most 80 mV | 27.2 mV | 29.9 mV (fast) | pair extracted | met |
+| sfdr_100 (stretch) | at least 72 dB, typical | 74.7 dB | | pair extracted | met |
+| cdac_top (project) | at least 0 mV | 54.1 mV | 24.5 mV (fast_hot) | pair extracted | met |
+| hold_gap (project) | at least 100 ps | 171.9 ps | 116.1 ps (fast) | pair extracted | met |
+| cb_bottom_pre (project) | at most 50 mV | 28.6 mV | 30.7 mV (fast) | pair extracted | met |
+| lv_stress_main (project) | at least 0 mV | 15.6 mV | 14.1 mV (slow_cold) | pair extracted | met |
+| junction_forward (project) | at most 300 mV | 678 mV | 782 mV (slow_cold) | pair extracted | pending |
+| junction_operating (project) | at most 300 mV | 126 mV | 148 mV (fast) | pair extracted | met |
+| top_over (project) | at most 80 mV | 43.3 mV | 47.4 mV (fast) | pair extracted | met |
 | phase_hold_pre (project) | at least 100 ps | 220 ps | 146 ps (fast) | schematic | met |
 | phase_pre_trk (project) | at least 100 ps | 179 ps | 121 ps (fast) | schematic | met |
 | phase_lead (project) | 150 to 600 ps | 274 ps | 181 to 434 ps | schematic | met |
@@ -63,61 +67,90 @@ because every failure there is on that list.
 | phase_power (project) | at most 50 uW, typical | 49.2 uW | | schematic | met |
 | phase_startup (project) | at most 0 periods | 0 | 0 (every corner) | schematic | met |
 
-`lv_stress` misses at every corner at the release, where CB's bottom is dragged
-about 0.2 V below VSS while the gate is pulled down. Three recorded attempts
-either kept the drag or cost the hold gap at slow_cold; the design note's
-section Layout and the note "CB's bottom dragged below VSS at release, pair
-extracted" give the figures. The SFDR figures carry up to 0.7 dB of numerical error at the
-bench's 20 ps step, which a 10 ps step removes at a CPU cost that CI cannot
-take (note "SFDR moved with the time step"). The pedestal's spread comes
-mostly from the weak top-plate switches' mismatch (design note, section
-Pedestal and mismatch).
+`lv_stress` counts both runs of the stress bench and misses at every corner in
+the second run, where each leg steps by the full 1 V in 100 ps while the
+switch tracks. A step 5 ns into track takes the input transmission gate
+(`xtgbn`) and the main switch of the falling side up to 443 mV past VDD+0.1 V
+(slow), because CB's bottom follows the input only through that gate while the
+main gate stays bootstrapped, and it lifts the top plates 0.44 to 0.55 V above
+VDD while the weak reset path alone holds them. The note "Full-scale input
+steps in track" gives the figures, three attempts and why the top plate sets
+the limit, and the row stands in `signoff/pending`. Steps with 6 ns edges keep
+every device within its rating, so the datasheet allows each leg at most 1 V
+in 6 ns in track. The first run, with every input step in hold, keeps every
+device within its rating by at least 14.1 mV (`lv_stress_main`, the phase
+generator's sampling-envelope NOR `xs` at slow_cold, and 15.6 mV in its last
+hold delay stage `xhd2` at typical). `junction_forward` misses only while the
+supply ramps: the n-well on CB's top holds p+ regions on VDD and lags the ramp
+by up to 0.78 V before the thick-oxide recharge device conducts. The note
+"Well on CB's top behind VDD during the supply ramp" shows why no design of
+this kind avoids it, and `junction_operating` holds the same junctions to 300
+mV from the end of the ramp on. The SFDR figures carry up to 0.7 dB of
+numerical error at the bench's 20 ps step, which a 10 ps step removes at a CPU
+cost that CI cannot take (note "SFDR moved with the time step"). The
+pedestal's spread comes mostly from the weak top-plate switches' mismatch
+(design note, section Pedestal and mismatch). At fast_hot the held top plates
+drift in hold, by up to 0.85 mV/ns, as the off reset switches leak into them
+(note "Model after the bootstrap redesign"); the review of the drawn pair
+keeps that open as its finding 24.
 
 The drawn pair has its own configuration, `signoff/sarp_pair.toml`, which
 checks its layout with the kit's KLayout DRC deck and Magic and netgen LVS,
-holds the pair alone to one row, and plants the layout fault below. The table
-comes from its last run, `signoff run signoff/sarp_pair.toml`, which ended in
-`SIGNOFF PASS`.
+holds the pair alone to one row at the five corners, and plants the layout
+fault below. The table comes from its run beside R11, `signoff run
+signoff/sarp_pair.toml`, which ended in `SIGNOFF PASS`.
 
 | Check of sarp_pair | Result |
 |---|---|
 | DRC | no violation |
-| LVS | 102 devices and 15 ports match |
-| extraction | 392.2 fF of wiring, capacitance only |
-| area | 7422.7 um2 (147.1 um by 50.5 um) |
-| pair_vgs (project) | at least 0.85 VDD: 0.880 VDD at typical, 0.868 VDD at fast (worst), extracted |
+| LVS | 116 devices and 17 ports match |
+| extraction | 447.8 fF of wiring, capacitance only |
+| area | 9265.5 um2 (160.9 um by 57.6 um) |
+| pair_vgs (project) | at least 0.85 VDD: 0.907 VDD at typical, 0.894 VDD at fast_hot (worst), extracted, with the well junctions |
 | fault_tie_ring | caught: without the tie ring, `make rules` reports LU.b |
+
+The pair's supply is strapped on Metal4 and reaches each strong top-plate
+switch through about 1.2 ohm by a hand count (design note, section Layout).
+Its n-wells on CB's top are written by the layout script as the kit's
+junctions (`spice/sarp_pair_wells.spice`), which every simulation of the
+front end carries, because Magic's extraction rules give no n-well
+capacitance.
 
 The planted faults of the front end are patches to both the netlist and the
 layout script, so that LVS still matches, and the sign-off catches both by
-the settling row at slow in run R7. `fault_guard_gate` ties the recharge
-device's gate to VDD (108.7 mV against 200 uV; `vgs_track` also shows it, at
-0.007 VDD at slow_cold in run R4). `fault_cb_one_unit` builds CB of one unit
-in place of ten (24.0 mV), and `make fault-model` shows that the model fitted
-with it moves: its final VGS at Vin = VDD falls from 0.877 to 0.486 VDD and
-its SFDR from 86.4 to 45.4 dB, at typical.
+the settling row at slow in run R11. `fault_guard_gate` ties the recharge
+device's gate to VDD (180.8 mV against 200 uV). `fault_cb_one_unit` builds
+CB of one unit in place of eighteen (11.8 mV), and `make fault-model` shows
+that the model fitted with it moves: at typical its final VGS at Vin = VDD
+falls from 0.904 to 0.473 VDD and its SFDR from 86.1 to 45.5 dB (model, fit
+of run R11).
 
 The crossings of the specification's ranges (fast and hot at both supplies,
-slow and cold at the high supply, and passives against transistors) are run
-once outside CI by `make crossings`; the record "Crossings of the
-specification's ranges" in `doc/` gives every figure.
+slow and cold at both supplies, and passives against transistors) are run
+once outside CI by `make crossings`. The record "Crossings of the
+specification's ranges" in `doc/` gives every figure of run X2, which was
+made on the circuit before the release was redesigned; the present circuit
+has not been run there.
 
 ### Runs and times
 
 | Run | What | Wall time | CPU time (user) |
 |---|---|---|---|
-| R4, `signoff run signoff/sarp.toml` before the model, sharing the 8 cores with X2 | the front end, four corners, pair extracted, and one planted fault | 46.0 min | 206 min |
-| X2, `make crossings`, sharing the 8 cores with R4 | six crossings, six benches | 32.9 min | 118 min |
-| R6, `signoff run signoff/sarp.toml` with both SFDR benches at a 10 ps step, machine otherwise quiet | the front end with the model bench and two planted faults | 32.5 min | 217.5 min |
-| R7, `signoff run signoff/sarp.toml`, the run of the table above, beside two runs at low priority (the model sweeps and `make fault-model`) | the same, SFDR benches at 20 ps | 23.3 min | 168 min |
-| `signoff run signoff/sarp_pair.toml` | DRC, LVS, extraction and pair_vgs of the pair | 24 s | 1.5 min |
-| CI, `bash .ci/run` on clean clones of commits 10544d4 and 071a628 with an empty HOME, nothing else running | everything that `make check` runs; the front end ended in `SIGNOFF OPEN` (only `lv_stress`, pending), the pair in `SIGNOFF PASS`, and `make fault-model` passed, with the same figures both times | 26.3 and 26.4 min | 174.5 and 174.4 min (and under 1 min of system time) |
+| R4, `signoff run signoff/sarp.toml` before the model, sharing the 8 cores with X2 | an earlier circuit, four corners, pair extracted, and one planted fault | 46.0 min | 206 min |
+| X2, `make crossings`, sharing the 8 cores with R4 | the same circuit at six crossings, six benches | 32.9 min | 118 min |
+| R6, `signoff run signoff/sarp.toml` with both SFDR benches at a 10 ps step, machine otherwise quiet | the circuit before the bootstrap redesign, with the model bench and two planted faults | 32.5 min | 217.5 min |
+| R7, `signoff run signoff/sarp.toml`, beside two runs at low priority | the same circuit, SFDR benches at 20 ps | 23.3 min | 168 min |
+| R11, `make signoff`, the run of the tables above, beside a two-core run of the stress bench for its first 15 minutes | the present circuit at five corners, pair extracted, two planted faults, then the pair's own sign-off | 27.5 min | 186 min |
+| S1, `signoff sim signoff/sarp.toml stress` at the five corners, machine otherwise idle but for one three-core run | both runs of the stress bench, pair extracted | 9.3 min | 40.1 min |
+| `signoff run signoff/sarp_pair.toml`, part of R11 | DRC, LVS, extraction and pair_vgs of the pair | 35 s | counted in R11 |
+| CI, `bash .ci/run` on a clean clone with an empty HOME, nothing else running | everything that `make check` runs | CI_WALL | CI_CPU |
 
 CI runs `make check` (the tests, our own layout rules, both sign-offs, then
 `make fault-model`) on 8 cores. The CPU time is the figure to watch on a
 smaller machine: at 2 cores the wall time is about the CPU time over 2. The
-eight SFDR runs (four in the sfdr bench, four in the model bench), the four
-stress runs (reltol 1e-6) and the 30 pedestal seeds take most of it. The
+ten SFDR runs (five in the sfdr bench, five in the model bench), the five
+stress runs (two transients each at reltol 1e-6) and the 30 pedestal seeds
+take most of it. The
 user time of a run grows when other runs share the machine.
 
 ## Commands
@@ -140,7 +173,7 @@ record "Crossings of the specification's ranges"). `make tables` sweeps the sizi
 models, and `python3 tools/cb_sweep.py --corner typical` repeats the CB sweep
 of the design note. `make datasheet-rows` writes the datasheet's table of rows
 from a sign-off run folder and `make plots` its plots (both take
-`RUN=folder RUN_NAME=name`, by default `build/signoff/sarp` as run R7).
+`RUN=folder RUN_NAME=name`, by default `build/signoff/sarp` as run R11).
 `make fault-model` plants the one-unit CB in a copy and shows that the model
 fitted there moves against the fit of the last sign-off run (CI runs it after
 the sign-off), and `make model-sweeps` runs the model's SFDR against input
@@ -155,10 +188,11 @@ each corner from transistor runs: a slow ramp through the front end, a DC
 sweep of the main switch and a small-signal run of one array. The bench then
 runs the model and the transistors on the sfdr stimulus and prints both
 SFDRs. The datasheet (section Real-number model) lists the ports, the
-equations and the agreement at each corner. At slow the model is pessimistic
-below about 20 MHz (68.4 dB at 1 MHz in the sweeps), because its gate rises
+equations and the agreement at each corner. With the fits of run R6, on the
+circuit before the bootstrap redesign, the model was pessimistic at slow
+below about 20 MHz (68.4 dB at 1 MHz in the sweeps), because its gate rose
 too late early in track (note "Model too pessimistic at low input
-frequencies at slow"); that fix is not built.
+frequencies at slow"). The sweeps have not been run with the fits of run R11.
 
 ## Tools
 
@@ -224,7 +258,7 @@ and `hold` follows once both main gates are down.
 | hld | 189 ps after trk falls | clock rise |
 | hold | two delay stages after hld (703 ps), once the gates are below 0.5 V | clock rise |
 
-The figures are at typical, from the phases bench in run R7 (schematic). The design note
+The figures are at typical, from the phases bench in run R11 (schematic). The design note
 (section Phases) gives them in full, and the `phase_*` rows hold them at every
 corner.
 
@@ -239,25 +273,25 @@ in hold, averaged over a twentieth of a period from a fifth of a period after
 `hold` rises (4 ns and 1 ns at 50 MS/s), as the SAR reads them. Figures that ngspice
 can't compute come from the `sarp` Python package (`python3 -m sarp.post BENCH`).
 
-| Bench | Stimulus | Figures | Time at typical |
+| Bench | Stimulus | Figures | Time |
 |---|---|---|---|
-| function | 8 differential DC levels over full scale, one a period, each step 1.5 ns before the clock rises | worst deviation from the best line (uV), gain, offset, hold_margin_ps, cbb_pre_mv | 1.2 min |
-| sfdr | coherent sine, 64 held samples after two warm-up periods, fin = 31/64 fs, 20 ps step | SFDR (dB) | 6.2 min |
-| sfdr100 | the same at 100 MS/s, 10 ps step | SFDR (dB) | 6.1 min (typical) |
-| vgs | from power-up, inp ramps 0 to VDD and inn VDD to 0 over 40 periods, 200 ps step; the first sample is left out | least VGS at the sampling edge over VDD | 2.8 min |
+| function | 8 differential DC levels over full scale, one a period, each step 1.5 ns before the clock rises | worst deviation from the best line (uV), gain, offset, hold_margin_ps, cbb_pre_mv | 1.6 min |
+| sfdr | coherent sine, 64 held samples after two warm-up periods, fin = 31/64 fs, 20 ps step | SFDR (dB) | 7.1 min |
+| sfdr100 | the same at 100 MS/s, 10 ps step | SFDR (dB) | 5.4 min (typical) |
+| vgs | from power-up, inp ramps 0 to VDD and inn VDD to 0 over 40 periods, 200 ps step; the first sample is left out | least VGS at the sampling edge over VDD | 3.2 min |
 | settling | full-scale steps both ways, 1.5 ns before the clock rises | error against a sample three periods after each step (uV), and the end-of-track error | 1.1 min |
-| stress | 100 ns supply ramp, two sine periods, both rails two periods each, rail-to-rail steps in hold; reltol 1e-6, trtol 1 | least lv and hv margin (mV), largest junction forward bias over the run and after the ramp (mV), top plate above VDD while rst is high, least top plate in hold | 8.7 min |
-| noise | .noise in the frozen state of the sampling instant (track, strong reset off, weak reset on, main gates pinned at their bootstrapped level from a transient) at 125 C; both sides are schematics | sampled noise (uV, an estimate), kT/(Cs+Ctop) | 2 s |
-| pedestal | DC at +0.9 of full scale, 30 mismatch seeds | held step across the smp edge, top - g bottom (uV) | 29 s a seed, 30 seeds |
-| power | full-scale sine near Nyquist, 10 periods | supply power (uW) | 1.3 min (typical) |
-| startup | supply ramp from 0 in 200 ns with the clock running | cycles to 1 mV of steady state | 1.0 min |
-| feedthrough | sine with the clock stopped in hold, 50 ps step | held ripple over input (dB) | 1.0 min |
-| cdac | ten upward SAR bit trials for three inputs | top-plate margin below VDD (mV) | 0.5 min |
-| phases, phases_startup | the phase generator alone | phase intervals, power, periods to the right sequence | 1.2 min and 1.9 min |
-| model | a ramp through the front end, a switch sweep and an array run, the fit, the model in Icarus, then the sfdr deck on the transistors | model and transistor SFDR (dB), their difference, every fitted parameter | 8.0 min |
-| pair_vgs (signoff/sarp_pair.toml) | the pair alone, phases from kit inverters, inputs at VSS, VDD/2 and VDD | least VGS at the sampling edge over VDD | 21 s for four corners |
+| stress | first run: 100 ns supply ramp, two sine periods, both rails two periods each, rail-to-rail steps in hold; second run: 100 ns supply ramp with the clock held low, then full-scale 100 ps steps as trk rises, 1 ns and 5 ns into track; reltol 1e-6, trtol 1 | least lv and hv margin (mV) over both runs and of each, largest junction forward bias over the first run and after its ramp (mV), top plate above VDD while rst is high, least top plate in hold, and the second run's junction and top-plate figures | 7.2 min |
+| noise | .noise in the frozen state of the sampling instant (track, strong reset off, weak reset on, main gates pinned at their bootstrapped level from a transient) at 125 C; both sides are schematics | sampled noise (uV, an estimate), kT/(Cs+Ctop) | 1 s |
+| pedestal | DC at +0.9 of full scale, 30 mismatch seeds | held step across the smp edge, top - g bottom (uV) | 24 to 29 s a seed, 30 seeds |
+| power | full-scale sine near Nyquist, 10 periods | supply power (uW) | 1.0 min (typical) |
+| startup | supply ramp from 0 in 200 ns with the clock running | cycles to 1 mV of steady state | 1.3 min |
+| feedthrough | sine with the clock stopped in hold, 50 ps step | held ripple over input (dB) | 0.4 min |
+| cdac | ten upward SAR bit trials for three inputs | top-plate margin below VDD (mV) | 0.4 min |
+| phases, phases_startup | the phase generator alone | phase intervals, power, periods to the right sequence | 0.9 min and 1.8 min |
+| model | a ramp through the front end, a switch sweep and an array run, the fit, the model in Icarus, then the sfdr deck on the transistors | model and transistor SFDR (dB), their difference, every fitted parameter | 8.5 min |
+| pair_vgs (signoff/sarp_pair.toml) | the pair alone, phases from kit inverters, inputs at VSS, VDD/2 and VDD | least VGS at the sampling edge over VDD | 22 s for five corners |
 
-The times are the wall time of each bench's run at slow in run R7 (at typical
+The times are the wall time of each bench's run at slow in run R11 (at typical
 where a bench runs there alone), with the pair extracted and the 8 cores
 shared by the whole sign-off. Each ngspice run is single-threaded.
 The SFDR record has 64 samples because one 128-sample run with the pair
