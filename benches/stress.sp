@@ -68,12 +68,12 @@ write stress.raw
 
 let low = supply/2 - 0.5
 let high = supply/2 + 0.5
-let plow = supply/2 - 0.25
-let phigh = supply/2 + 0.25
+let ramp_low = supply/2 - 0.25
+let ramp_high = supply/2 + 0.25
 alter vmode dc=1
 alter @vclk[pulse] = [ 0 $&supply 150n 50p 50p 9.95n 20n ]
-alter @vbasep[pwl] = [ 0 0 100n $&phigh 167n $&phigh 167.1n $&low ]
-alter @vbasen[pwl] = [ 0 0 100n $&plow 167n $&plow 167.1n $&high ]
+alter @vbasep[pwl] = [ 0 0 100n $&ramp_high 167n $&ramp_high 167.1n $&low ]
+alter @vbasen[pwl] = [ 0 0 100n $&ramp_low 167n $&ramp_low 167.1n $&high ]
 alter @vena[pwl] = [ 0 0 168n 0 168.1n $&supply 178n $&supply 178.1n 0 ]
 alter @venb[pwl] = [ 0 0 188n 0 188.1n $&supply 198n $&supply 198.1n 0 ]
 alter @venc[pwl] = [ 0 0 208n 0 208.1n $&supply 218n $&supply 218.1n 0 ]

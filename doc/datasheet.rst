@@ -444,7 +444,7 @@ Over the stress bench's first run after power-up, with every input step in
 hold, no top plate rose more than 96.1 mV above VDD (slow), which the
 comparator's input devices see as well. A full-scale 100 ps step late in
 track lifts them 0.44 to 0.55 V above VDD (the stress bench's second run),
-which is why such a step is not allowed in track.
+one reason why such a step is not allowed in track.
 
 .. list-table:: Interface figures at each corner, run R11, pair extracted
    :header-rows: 1
@@ -645,8 +645,8 @@ extracted:
 
 It then runs the model on the sfdr bench's stimulus (a 2.0 Vpp differential
 sine at 31/64 of 50 MS/s, 64 samples after two periods), runs the sfdr
-bench's deck on the transistors in the same command, and prints both SFDRs,
-their difference and every fitted parameter.
+bench's deck on the transistors in the same command, beside the fit's own
+runs, and prints both SFDRs, their difference and every fitted parameter.
 
 .. list-table:: Model against transistors on the sfdr stimulus, run R11
    :header-rows: 1

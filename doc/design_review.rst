@@ -355,6 +355,5 @@ repaired yet, and the table names the rows planned to cover them.
      - A full-scale 100 ps step 5 ns into track takes ``xtgbn`` 443 mV past
        VDD+0.1 V at slow.
      - serious
-     - Out of reach after three attempts. In track the input may move 1 V in
-       6 ns.
+     - Unmet after three attempts. In track the input may move 1 V in 6 ns.
      - ``lv_stress`` (pending), ``lv_stress_main``

@@ -47,22 +47,42 @@ def compose(body, target, header, netlist):
     return target
 
 
-def ngspice(deck, folder, product):
-    """Run one deck in batch mode; the run fails without its product file."""
+def start(deck, folder, product):
+    """Start one deck in batch mode and return at once; finish waits for it."""
     log = Path(folder) / (Path(deck).stem + ".log")
     product = Path(folder) / product
     if product.exists():
         product.unlink()
     with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT).returncode
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+    return process, Path(deck), log, product
+
+
+def finish(run):
+    """Wait for a deck that start began; the run fails without its product file."""
+    process, deck, log, product = run
+    status = process.wait()
     text = log.read_text(errors="replace")
     problems = [line for line in text.splitlines()
                 if re.match(r"\s*(error|fatal)", line, re.IGNORECASE) or "simulation(s) aborted" in line]
     if status != 0 or problems or not product.is_file() or product.stat().st_size == 0:
         detail = problems[0] if problems else f"exit status {status}"
-        raise MeasurementError(f"{Path(deck).name} failed ({detail}); see {log}")
+        raise MeasurementError(f"{deck.name} failed ({detail}); see {log}")
     return product
+
+
+def stop(runs):
+    """End the runs still going, after a failure elsewhere."""
+    for process, *_ in runs:
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+
+
+def ngspice(deck, folder, product):
+    """Run one deck in batch mode; the run fails without its product file."""
+    return finish(start(deck, folder, product))
 
 
 def main_switch(netlist_text, side):
@@ -149,8 +169,8 @@ def pwl(node, points):
     return lines
 
 
-def slew_run(folder, header, netlist, vdd):
-    """Both sides' held samples of the slew run, whose input crosses each level at a set slew as smp falls."""
+def slew_deck(folder, header, netlist, vdd):
+    """The slew run, whose input crosses each level at a set slew as smp falls."""
     pairs = model.slew_pairs(vdd)
     points = model.slew_source(pairs, vdd)
     deck = Path(folder) / "fit_slew.sp"
@@ -175,7 +195,12 @@ def slew_run(folder, header, netlist, vdd):
         ".endc",
         ".end",
     ]) + "\n")
-    ngspice(deck, folder, "fit_slew.raw")
+    return deck
+
+
+def slew_records(folder, vdd):
+    """Both sides' held samples of the slew run."""
+    pairs = model.slew_pairs(vdd)
     data = Run(folder).raw("fit_slew.raw", model.SLEW_VECTORS)
     slew = [model.slew_records(data, vdd, side) for side in "pn"]
     if any(side["u"].size != len(pairs) for side in slew):
@@ -184,13 +209,22 @@ def slew_run(folder, header, netlist, vdd):
 
 
 def fit(folder, header, netlist, vdd, temperature):
-    """Every parameter of the corner, from the ramp and slew runs, the switch sweep and the array."""
-    raw = ngspice(compose(RAMP_DECK, Path(folder) / "fit_ramp.sp", header, netlist), folder, "fit_ramp.raw")
+    """Every parameter of the corner, from the ramp and slew runs, the switch sweep and the array.
+
+    The ramp and the slew run go at the same time, as two single-threaded ngspice runs.
+    """
+    runs = [start(compose(RAMP_DECK, Path(folder) / "fit_ramp.sp", header, netlist), folder, "fit_ramp.raw"),
+            start(slew_deck(folder, header, netlist, vdd), folder, "fit_slew.raw")]
+    try:
+        raw = finish(runs[0])
+        finish(runs[1])
+    finally:
+        stop(runs)
     data = Run(folder).raw(raw.name, model.RAMP_VECTORS)
     edges = model.phase_edges(data, vdd)
     positive, negative = model.ramp_records(data, vdd, "p", edges), model.ramp_records(data, vdd, "n", edges)
     gate = model.fit_gate(positive, negative)
-    slew = slew_run(folder, header, netlist, vdd)
+    slew = slew_records(folder, vdd)
     vin, vgs, current = switch_sweep(folder, header, netlist, vdd)
     switch = model.fit_switch(vin, vgs, current, SWEEP_VDS, gate["vgs_final"])
     cs = array_capacitance(folder, header, netlist)
@@ -219,10 +253,9 @@ def run_model(folder, parameters, frequency=SFDR_FREQUENCY, amplitude=SFDR_AMPLI
     return model.read_held(output, count)
 
 
-def transistor_sfdr(folder, header, netlist):
-    """The sfdr bench's deck on the transistors of this corner."""
-    ngspice(compose(SFDR_DECK, Path(folder) / "sfdr.sp", header, netlist), folder, "sfdr.raw")
-    return sfdr_record(Run(folder))
+def start_transistor_sfdr(folder, header, netlist):
+    """The sfdr bench's deck on the transistors of this corner, started beside the fit."""
+    return start(compose(SFDR_DECK, Path(folder) / "sfdr.sp", header, netlist), folder, "sfdr.raw")
 
 
 def main(argv=None):
@@ -236,13 +269,27 @@ def main(argv=None):
         netlist = environment("SIGNOFF_NETLIST")
         vdd = float(environment("SIGNOFF_VDD"))
         temperature = float(environment("SIGNOFF_TEMP"))
+    except (MeasurementError, ValueError) as error:
+        print(f"error: model: {error}", file=sys.stderr)
+        return 1
+
+    # The transistors' SFDR run is the longest, so it goes beside the fit
+    runs = []
+    try:
+        if not arguments.fit_only:
+            runs.append(start_transistor_sfdr(folder, header, netlist))
         parameters = fit(folder, header, netlist, vdd, temperature)
         (Path(folder) / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
         modelled = spectrum.sfdr(run_model(folder, parameters), coherent=True)
-        transistors = None if arguments.fit_only else transistor_sfdr(folder, header, netlist)
+        transistors = None
+        if runs:
+            finish(runs[0])
+            transistors = sfdr_record(Run(folder))
     except (MeasurementError, OSError, ValueError) as error:
         print(f"error: model: {error}", file=sys.stderr)
         return 1
+    finally:
+        stop(runs)
 
     if transistors is not None:
         print_figure("sfdr_error_db", model.error_db(modelled.sfdr_db, transistors.sfdr_db))

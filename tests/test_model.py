@@ -415,3 +415,34 @@ def test_ngspice_failure_is_an_error(tmp_path):
     deck.write_text("broken deck\nr1 a 0 1k\n.control\nset num_threads=1\ntran 1n 10n\nwrite out.raw v(nowhere)\n.endc\n.end\n")
     with pytest.raises(MeasurementError):
         model_bench.ngspice(deck, tmp_path, "never.raw")
+
+
+RC_DECK = "rc step {name}\nv1 a 0 pulse(0 1 1n 1n 1n 1 2)\nr1 a b 1k\nc1 b 0 1p\n.control\nset num_threads=1\n" \
+          "tran 10p {stop}\nwrite {name}.raw v(b)\n.endc\n.end\n"
+
+
+def test_decks_started_together_both_finish(tmp_path):
+    runs = []
+    for name in ("first", "second"):
+        deck = tmp_path / f"{name}.sp"
+        deck.write_text(RC_DECK.format(name=name, stop="20n"))
+        runs.append(model_bench.start(deck, tmp_path, f"{name}.raw"))
+    assert [model_bench.finish(run).name for run in runs] == ["first.raw", "second.raw"]
+
+
+def test_a_failed_deck_fails_when_finished(tmp_path):
+    deck = tmp_path / "broken.sp"
+    deck.write_text("broken deck\nr1 a 0 1k\n.control\nset num_threads=1\ntran 1n 10n\nwrite out.raw v(nowhere)\n.endc\n.end\n")
+    run = model_bench.start(deck, tmp_path, "never.raw")
+    with pytest.raises(MeasurementError, match="broken.sp failed"):
+        model_bench.finish(run)
+
+
+def test_stop_ends_a_deck_still_running(tmp_path):
+    deck = tmp_path / "long.sp"
+    deck.write_text(RC_DECK.format(name="long", stop="1m"))
+    run = model_bench.start(deck, tmp_path, "long.raw")
+    model_bench.stop([run])
+    assert run[0].poll() is not None
+    with pytest.raises(MeasurementError, match="long.sp failed"):
+        model_bench.finish(run)

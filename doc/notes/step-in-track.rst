@@ -69,12 +69,13 @@ in both the netlist and the layout script, pair extracted:
 
 1. A faster input transmission gate, L from 0.4 to 0.13 um. At 0.5 um wide,
    with the step run as first written (steps as ``trk`` rises and 1 ns into
-   track only), the 1 ns step got worse: -37.0 mV at typical, -188.0 mV at
-   fast and -79.6 mV at fast_hot (``xtgbn``), against -3.7, -117.2 and
-   +11.8 mV as built, because the lift is over sooner. At 4 um wide, with the
-   late step at 4 ns, the late step gave -178.8 mV at slow_cold, -151.9 mV at
-   typical and -98.3 mV at fast, against -424.3, -399.4 and -348.4 mV as
-   built, and the top-plate junctions stood 586 to 601 mV forward.
+   track only), its least margin got worse: -37.0 mV at typical, -188.0 mV
+   at fast and -79.6 mV at fast_hot (``xtgbn`` at the 1 ns step), against
+   -3.7, -117.2 and +11.8 mV as built, because the lift is over sooner. At
+   4 um wide, with the late step at 4 ns, the late step gave -178.8 mV at
+   slow_cold, -151.9 mV at typical and -98.3 mV at fast, against -424.3,
+   -399.4 and -348.4 mV as built, and the top-plate junctions stood 586 to
+   601 mV forward.
 2. A faster guard: ``xgpre`` 3 um, ``xtglt`` 2 um, ``xguard`` 4 um, with a
    75 um ``xstrong`` and the 0.5 um input gate of the first attempt. The
    guard at the step as ``trk`` rises improved from -17.6 to -6.0 mV at
@@ -86,23 +87,30 @@ in both the netlist and the layout script, pair extracted:
    fast, but the step run gave -86.4 mV at slow_cold (``xmain``, 1 ns),
    -42.0 mV at typical and -14.3 mV at fast (``xstrong``, 1 ns), about
    -18 mV on ``xtgbn`` and ``xweak`` at the late step at typical, and the
-   top-plate junctions 602 to 639 mV forward. The fast lift also outran the guard in normal operation, and the
-   first run fell from 14.1 to -78.3 mV at slow_cold (``xguard`` at the start
-   of track).
+   top-plate junctions 602 to 639 mV forward. The fast lift also outran the
+   guard in normal operation, and the first run fell from 14.1 to -78.3 mV at
+   slow_cold (``xguard`` at the start of track).
 
 As a bound, not a design, a 10 ohm switch from the input to CB's bottom while
 ``trk`` is high (schematic, step 4 ns into track) kept ``xmain`` and
 ``xtgbn`` within their rating at the late step, by at least 24 mV at typical
 and 64 mV at fast, but the top plates still rose 0.62 to 0.66 V above VDD.
 
-The limit is in the top plate. Late in track the top plate is held by the
-weak path alone, whose resistance is fixed by the pedestal and the noise
-rows (design note, section Top-plate reset). A full-scale step through the
-25 ohm source and the main switch draws several mA into the array, and the
-plate rises by that current times the weak path's resistance. Holding it
-within 0.3 V of VDD would take a reset path a few times stronger until the
-sampling instant, which is the single strong switch whose pedestal failed
-the pedestal row (the note "Top-plate surge against the pedestal"). So
+Meeting the row takes two changes together, and the attempts show neither
+alone. CB's bottom must follow the input within about 0.2 V through a 100 ps
+edge, which by the bound takes an input gate of a few tens of ohms. The lift
+is then as fast as a step, so the guard path, the lift node and the strong
+reset switch must keep up with it, which the third attempt did not do. Late
+in track the weak reset path must also hold the top plate: the plate rises by
+the bottom plate's charging current, several mA, times the path's
+resistance, so ``xweak`` within its rating and the drains within 0.3 V take
+about half of the path's 590 ohm. The 500 ohm resistor carries that
+resistance because the PMOS's excess thermal noise is larger (design note,
+section Top-plate reset). By the noise factors of the loop, a 200 ohm
+resistor would raise the sampled noise at fast_hot from 117.5 to about
+122 uV against the 125 uV row (an estimate, not run), and the pedestal and
+the strong switch's return through the weak path would move with it. That
+is a new bootstrap and a new reset path, not a mend of the present ones, so
 ``lv_stress`` stays in the pending list with the figures of run S1, and the
 first run's margin is held by the project row ``lv_stress_main``.
 

@@ -74,8 +74,8 @@ switch tracks. A step 5 ns into track takes the input transmission gate
 (slow), because CB's bottom follows the input only through that gate while the
 main gate stays bootstrapped, and it lifts the top plates 0.44 to 0.55 V above
 VDD while the weak reset path alone holds them. The note "Full-scale input
-steps in track" gives the figures, three attempts and why the top plate sets
-the limit, and the row stands in `signoff/pending`. Steps with 6 ns edges keep
+steps in track" gives the figures, three attempts and what meeting the row
+would take, and the row stands in `signoff/pending`. Steps with 6 ns edges keep
 every device within its rating, so the datasheet allows each leg at most 1 V
 in 6 ns in track. The first run, with every input step in hold, keeps every
 device within its rating by at least 14.1 mV (`lv_stress_main`, the phase
@@ -288,7 +288,7 @@ can't compute come from the `sarp` Python package (`python3 -m sarp.post BENCH`)
 | feedthrough | sine with the clock stopped in hold, 50 ps step | held ripple over input (dB) | 0.4 min |
 | cdac | ten upward SAR bit trials for three inputs | top-plate margin below VDD (mV) | 0.4 min |
 | phases, phases_startup | the phase generator alone | phase intervals, power, periods to the right sequence | 0.9 min and 1.8 min |
-| model | a ramp through the front end, a switch sweep and an array run, the fit, the model in Icarus, then the sfdr deck on the transistors | model and transistor SFDR (dB), their difference, every fitted parameter | 8.5 min |
+| model | the sfdr deck on the transistors, and beside it a ramp and a slew run through the front end, a switch sweep and an array run, the fit and the model in Icarus | model and transistor SFDR (dB), their difference, every fitted parameter | MODEL_TIME |
 | pair_vgs (signoff/sarp_pair.toml) | the pair alone, phases from kit inverters, inputs at VSS, VDD/2 and VDD | least VGS at the sampling edge over VDD | 22 s for five corners |
 
 The times are the wall time of each bench's run at slow in run R11 (at typical
