@@ -253,10 +253,11 @@ def stress_figures(run):
     check_steps(step_data, run.vdd)
 
     # The rating rows hold over both runs
+    results = (("main", main), ("step", steps))
     for rating in ("lv", "hv"):
-        margins = {label: getattr(result, f"{rating}_margin_mv") for label, result in (("main", main), ("step", steps))}
+        margins = {label: getattr(result, f"{rating}_margin_mv") for label, result in results}
         print_figure(f"{rating}_margin_mv", min(margins.values()))
-        for label, result in (("main", main), ("step", steps)):
+        for label, result in results:
             entry = getattr(result, rating)
             print_figure(f"{rating}_{label}_mv", margins[label])
             print(f"{rating} worst, {label} run: {entry.device.name} {entry.pair} {entry.largest:.4f} V "
