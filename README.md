@@ -143,15 +143,19 @@ has not been run there.
 | R11, `make signoff`, the run of the tables above, beside a two-core run of the stress bench for its first 15 minutes | the present circuit at five corners, pair extracted, two planted faults, then the pair's own sign-off | 27.5 min | 186 min |
 | S1, `signoff sim signoff/sarp.toml stress` at the five corners, machine otherwise idle but for one three-core run | both runs of the stress bench, pair extracted | 9.3 min | 40.1 min |
 | `signoff run signoff/sarp_pair.toml`, part of R11 | DRC, LVS, extraction and pair_vgs of the pair | 35 s | counted in R11 |
-| CI, `bash .ci/run` on a clean clone with an empty HOME, nothing else running | everything that `make check` runs | CI_WALL | CI_CPU |
+| CI, `bash .ci/run` on a clean clone of commit d826f90 with an empty HOME, nothing else running | everything that `make check` runs, with the model bench's decks one after the other; the benches ran about 1.3 times as long as in R11 | 38.6 min | 238 min |
+| CI, `bash .ci/run` on a clean clone of commit 3455ee1 with an empty HOME, nothing else running | everything that `make check` runs, the model bench's decks side by side; the front end ended in `SIGNOFF OPEN` (`lv_stress` and `junction_forward`, pending) with every figure as in R11, the pair in `SIGNOFF PASS`, and `make fault-model` passed | 31.3 min | 215 min (and 1.7 min of system time) |
 
 CI runs `make check` (the tests, our own layout rules, both sign-offs, then
-`make fault-model`) on 8 cores. The CPU time is the figure to watch on a
-smaller machine: at 2 cores the wall time is about the CPU time over 2. The
-ten SFDR runs (five in the sfdr bench, five in the model bench), the five
-stress runs (two transients each at reltol 1e-6) and the 30 pedestal seeds
-take most of it. The
-user time of a run grows when other runs share the machine.
+`make fault-model`) on 8 cores, and is held to 32 minutes of wall time and
+230 minutes of user CPU. The CI of commit 3455ee1 took 31.3 and 215 minutes.
+The earlier one of d826f90 took 38.6 and 238, with the model bench's decks
+one after the other and every bench about 1.3 times as slow as in R11. The
+CPU time is the figure to watch on a smaller machine: at 2 cores the wall
+time is about the CPU time over 2. The ten SFDR runs (five in the sfdr bench,
+five in the model bench), the five stress runs (two transients each at
+reltol 1e-6) and the 30 pedestal seeds take most of it. The user time of a
+run grows when other runs share the machine.
 
 ## Commands
 
@@ -288,7 +292,7 @@ can't compute come from the `sarp` Python package (`python3 -m sarp.post BENCH`)
 | feedthrough | sine with the clock stopped in hold, 50 ps step | held ripple over input (dB) | 0.4 min |
 | cdac | ten upward SAR bit trials for three inputs | top-plate margin below VDD (mV) | 0.4 min |
 | phases, phases_startup | the phase generator alone | phase intervals, power, periods to the right sequence | 0.9 min and 1.8 min |
-| model | the sfdr deck on the transistors, and beside it a ramp and a slew run through the front end, a switch sweep and an array run, the fit and the model in Icarus | model and transistor SFDR (dB), their difference, every fitted parameter | MODEL_TIME |
+| model | the sfdr deck on the transistors, and beside it a ramp and a slew run through the front end, a switch sweep and an array run, the fit and the model in Icarus | model and transistor SFDR (dB), their difference, every fitted parameter | 9.3 min, in the CI run of 3455ee1 |
 | pair_vgs (signoff/sarp_pair.toml) | the pair alone, phases from kit inverters, inputs at VSS, VDD/2 and VDD | least VGS at the sampling edge over VDD | 22 s for five corners |
 
 The times are the wall time of each bench's run at slow in run R11 (at typical
