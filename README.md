@@ -145,12 +145,17 @@ has not been run there.
 | `signoff run signoff/sarp_pair.toml`, part of R11 | DRC, LVS, extraction and pair_vgs of the pair | 35 s | counted in R11 |
 | CI, `bash .ci/run` on a clean clone of commit d826f90 with an empty HOME, nothing else running | everything that `make check` runs, with the model bench's decks one after the other; the benches ran about 1.3 times as long as in R11 | 38.6 min | 238 min |
 | CI, `bash .ci/run` on a clean clone of commit 3455ee1 with an empty HOME, nothing else running | everything that `make check` runs, the model bench's decks side by side; the front end ended in `SIGNOFF OPEN` (`lv_stress` and `junction_forward`, pending) with every figure as in R11, the pair in `SIGNOFF PASS`, and `make fault-model` passed | 31.3 min | 215 min (and 1.7 min of system time) |
+| CI, `bash .ci/run` on a clean clone of commit 6fdc485 with an empty HOME, nothing else running | the same as for 3455ee1, with the same verdicts | 33.1 min | 223 min |
 
 CI runs `make check` (the tests, our own layout rules, both sign-offs, then
 `make fault-model`) on 8 cores, and is held to 32 minutes of wall time and
-230 minutes of user CPU. The CI of commit 3455ee1 took 31.3 and 215 minutes.
-The earlier one of d826f90 took 38.6 and 238, with the model bench's decks
-one after the other and every bench about 1.3 times as slow as in R11. The
+230 minutes of user CPU. The CI of commit 3455ee1 took 31.3 and 215 minutes,
+and that of 6fdc485, the same work, 33.1 and 223, so the wall time stands at
+the budget with no margin and passed it by 1.1 minutes in the later run. The
+sign-off packs the 8 cores to within a few percent of its CPU time over 8, so
+only less CPU time would bring it down. The CI of d826f90 took 38.6 and 238,
+with the model bench's decks one after the other and every bench about 1.3
+times as slow as in R11. The
 CPU time is the figure to watch on a smaller machine: at 2 cores the wall
 time is about the CPU time over 2. The ten SFDR runs (five in the sfdr bench,
 five in the model bench), the five stress runs (two transients each at
